@@ -1,0 +1,57 @@
+.subckt jurma_sc1 INP INN VREFP VREFN VCMI Y1 Y1B AP AN OUTP OUTN P1 P1D P1DB P2 P2D P2DB VDDA VSSA
+
+* CAPACITORS
+* Cs1 = 800 fF and Ci1 = 1.6 pF per side (a1 = 0.5), 2 fF/um2 with 0.15 um edge growth
+XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Cs1 800 fF, kT/C 20 uV in band at 85 C
+XCSN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Cs1 800 fF
+XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ Ci1 1.6 pF, twice Cs1
+XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ Ci1 1.6 pF
+
+* INPUT SAMPLING, LATE PHASE
+* lvt gates pass 0.5 to 1.3 V at ss, -40 C, 1.7 V; 4/0.15 and 8/0.35 give about 0.4 kOhm
+XSIPN INP P1D BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron 10x below the CTIA's 5 kOhm
+XSIPP INP P1DB BOTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet_lvt L floor 0.35 um, 2x width for mobility
+XSINN INN P1D BOTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSIPN
+XSINP INN P1DB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XSIPP
+
+* TOP PLATES TO VCMI, EARLY PHASE
+* standard nfet with L 0.5 so the summing-node kick below ground leaks little through it
+XTCP TOPP P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 V overdrive, tau 2 ns with Cs1
+XTCN TOPN P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XTCP
+
+* TOP PLATES TO THE SUMMING NODES, EARLY PHASE
+* Cs1 on INP feeds AN, whose Ci1 goes to OUTP, so V1 = OUTP - OUTN follows INP - INN
+XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 kOhm, well inside the OTA loop's 10 ns tau
+XTSN TOPN P2 AP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XTSP
+
+* DAC SELECT GATES
+* UP = P2D and Y1 puts VREFP on the INP side, DOWN = P2D and Y1B puts VREFN there
+XNUP UPB P2D Y1 VDDA VSSA jurma_nand2
+XIUP UP UPB VDDA VSSA jurma_inv
+XNDN DOWNB P2D Y1B VDDA VSSA jurma_nand2
+XIDN DOWN DOWNB VDDA VSSA jurma_inv
+
+* REFERENCE SWITCHES, LATE PHASE
+XRPPN VREFP UP BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input gates, VREFP settles through 100 Ohm
+XRPPP VREFP UPB BOTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries VREFP at 1.3 V where the nfet is weak
+XRNPN VREFN DOWN BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries VREFN at 0.5 V
+XRNPP VREFN DOWNB BOTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XRPPP
+XRNNN VREFN UP BOTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of XRNPN
+XRNNP VREFN UPB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of XRNPP
+XRPNN VREFP DOWN BOTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of XRPPN
+XRPNP VREFP DOWNB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of XRPPP
+
+* WIRE LOADS
+CWTP TOPP VSSA 4f $ 40 um of top-plate route
+CWTN TOPN VSSA 4f
+CWBP BOTP VSSA 18f $ 50 um of route and the Cs1 bottom plate over substrate
+CWBN BOTN VSSA 18f
+CWAP AP VSSA 5f $ summing node, 50 um to the OTA
+CWAN AN VSSA 5f
+CWOP OUTP VSSA 30f $ Ci1 bottom plate over substrate
+CWON OUTN VSSA 30f
+CWUP UP VSSA 6f $ select lines across both sides
+CWUB UPB VSSA 6f
+CWDN DOWN VSSA 6f
+CWDB DOWNB VSSA 6f
+.ends jurma_sc1

@@ -1,0 +1,93 @@
+Design review of the modulator plan
+===================================
+
+The plan was reviewed before any circuit was drawn. Each finding below is a failing case that was
+shown by arithmetic or by the ideal stage equations, with the fix that went into the design and the
+test or run that covers it. Findings whose test belongs to a later part of the work say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a shorted input, or at a simple fraction of full scale, stage 1 idles in a limit cycle at
+       fs/2 or fs/4. No first-stage error falls in the band, so a search for the least in-band power
+       runs to code 0 and SNDR falls to about 70 dB.
+     - blocks sndr and noise_excess
+     - The second capture is taken at the measured offset plus 1/256 FS, which puts the idle tone near
+       5.9 kHz. The fit refuses when in-band power changes by less than a factor of 2 across the codes,
+       or when a capture is short, saturated or missing.
+     - Not built yet: the trim procedure and its unit tests (c = 0.93, 1.00, 1.07 and a zero-input
+       refusal) come with the model. Listed in signoff/pending.
+   * - R2
+     - With a2 = 0.5, V2 spans 0.50 to 1.30 V a side, the whole OTA swing at ss, -40 C, 1.7 V. A
+       minimum comparator pair (sigma 22 to 31 mV) then clips stage 2 and SNDR drops to 65 to 72 dB.
+     - blocks sndr at ss_cold
+     - a2 = 0.25 (Ci2 = 800 fF), comparator pairs with W L of at least 0.6 um2, offsets and swing in
+       the headroom budget.
+     - ``mod_dc`` prints the peaks of V1 and V2 on each side at every corner. The model's mismatch
+       samples with comparator offsets and swing limits come with the model.
+   * - R3
+     - With the clocks stopped, the CMFB control node and the summing nodes have no DC path, so an AC
+       operating point is set by gmin and the output common mode runs to a rail.
+     - blocks the OTA rows
+     - The OTA brings its CMFB control node out (CMC). ``ota_ac`` holds it at its clocked steady value
+       through 1 TOhm, ties the summing nodes to VCMI through 1 TOhm, and prints operating-point checks.
+     - ``ota_ac`` at every corner, which prints no figure from a run whose checks fail.
+   * - R4
+     - The same OTA cell closes four loops. Stage 2 in PHI1 has the lightest load and the highest
+       feedback factor, so its crossover is 2 to 3.5 times that of the loop usually measured.
+     - costs margin
+     - Both phase margins are the worst of all four loads, differential and common mode.
+     - ``ota_ac`` at every corner.
+   * - R5
+     - Each side slews with half the tail current. With a 35 uA tail the largest step took 57 to 69 ns
+       at ss_cold, and the bottom-plate step kicks the summing node 0.4 to 0.5 V below VCMI.
+     - costs margin
+     - OTA1 tail of 50 uA with output branches of at least 0.6 of the tail, a settling target of 2^-11,
+       VCMI switches of standard NMOS with L of at least 0.5 um.
+     - ``mod_dc`` prints the summing-node minimum. The first integrator's largest-step transient at
+       ss_cold and ff_hot is a recorded run (``make step``), listed in signoff/pending until it is made.
+   * - R6
+     - With VCMI = 0.3 V the tail keeps 0.15 V against a 0.2 V saturation voltage at ss_cold, so gm
+       falls where UGB has the least room.
+     - costs margin
+     - VCMI = 0.2 V and the input pair's well tied to its source.
+     - ``ota_ac`` prints the tail's Vsd less its saturation voltage (at least 50 mV at ss_cold).
+   * - R7
+     - nfet_01v8 has about five times the flicker noise of pfet_01v8 per area. Sinks of 6.5/1 um give
+       about 61 uV in band against the 20 uV budgeted, and the total reaches 72 dB with no margin.
+     - blocks sndr on silicon
+     - Sinks about 4 um long, sources of at least 2 um, the input pair about 1 um. The model takes
+       the OTA's noise from ``.noise``.
+     - A recorded ``.noise`` run of OTA1 at tt and ss_hot with a per-device breakdown (``make noise``),
+       listed in signoff/pending until it is made.
+   * - R8
+     - At the first sizes the OTA1 offset sigma was about 3.3 mV against a 4 mV DC error limit, so about
+       a quarter of parts would fail. The corner rows run without mismatch and cannot see it.
+     - costs yield on dc_error
+     - A DC error budget with OTA1 offset 3 sigma of at most 2.5 mV, met with long sinks and larger
+       pair and source areas.
+     - Not built yet: a recorded fixed-seed run of 30 offset samples at tt and ss_cold, listed in
+       signoff/pending.
+   * - R9
+     - The start-up row allows 10 us, which is 30 clocks. A bench that counts its settling clocks
+       from 0 V sees a modulator that starts working at clock 40 to 44 and DC errors of 0.5 to 0.95%.
+     - costs margin on dc_error
+     - ``mod_dc`` ramps the supply in 1 us and gives the bias 15 us with the clocks running before its
+       32 settling clocks. The bias start-up target is 3 us.
+     - ``mod_dc`` prints the bias settling time and the first clock from which y1 toggles normally.
+       The planted start-up fault fails ``bias_startup``.
+   * - R10
+     - g = 0.90 + 0.20 code/31 puts 1.000 between codes 15 and 16, so the untrimmed value could be
+       computed three ways.
+     - cosmetic
+     - g is held in 10 fractional bits by one formula, and code 16 (g = 1027/1024) is the untrimmed
+       setting.
+     - The Python combiner's unit test. The logic bench and the model print the same value once they
+       exist.

@@ -1,0 +1,87 @@
+"""Windowed DC code of the modulator bench, from the bitstreams it saved."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jurma.bitstream import BitstreamError, read_table, sample
+from jurma.combiner import (BIAS_CLOCKS, TRIM_UNTRIMMED, trim_gain, triangular_window,
+                            window_start, windowed_dc)
+
+PERIOD = 1 / 3e6
+START = 1e-6            # clocks start when the supply ramp ends
+PHI2_PHASE = 0.5        # PHI2 rises half a period into each clock
+SETTLE_BAND = 0.02
+
+
+def clock_times(clocks):
+    return START + (np.arange(clocks) + PHI2_PHASE) * PERIOD
+
+
+def settle_time(time, value, final):
+    """Time after START from which value stays within 2% of final."""
+    outside = np.abs(value - final) > SETTLE_BAND * abs(final)
+    outside &= time >= START
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= len(time):
+        raise BitstreamError("VCMI never settles within 2%")
+    return time[last + 1] - START
+
+
+def first_active_clock(bits, longest_run=8):
+    """First clock after which y1 never holds one value for more than longest_run clocks."""
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    edges = np.concatenate(([0], changes, [len(bits)]))
+    runs = np.diff(edges)
+    stuck = np.nonzero(runs > longest_run)[0]
+    if len(stuck) == 0:
+        return 0
+    if edges[stuck[-1] + 1] == len(bits):
+        raise BitstreamError(f"y1 holds one value for the last {runs[stuck[-1]]} clocks")
+    return int(edges[stuck[-1] + 1])
+
+
+def measure(path, level):
+    table = read_table(path)
+    clocks = window_start() + len(triangular_window())
+    times = clock_times(clocks)
+    y1 = sample(table, "v(y1)", times, check_from=BIAS_CLOCKS)
+    y2 = sample(table, "v(y2)", times, check_from=BIAS_CLOCKS)
+    code = windowed_dc(y1, y2, trim_gain(TRIM_UNTRIMMED))
+    window_times = (table["time"] >= times[window_start()]) & (table["time"] <= times[-1])
+    vcmi = table["v(xmod.vcmi)"]
+    return {
+        "dc_code": code,
+        "error_pct": 100 * (code - level),
+        "bias_settle_us": 1e6 * settle_time(table["time"], vcmi, vcmi[window_times].mean()),
+        "first_active_clock": first_active_clock(y1),
+        "vcmi_v": float(vcmi[window_times].mean()),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", help="bench data file (default: $SIGNOFF_DIR/mod_dc.dat)")
+    parser.add_argument("--level", type=float, help="input level in full scale (default: $SIGNOFF_LEVEL)")
+    args = parser.parse_args(argv)
+    data = args.data or (Path(os.environ["SIGNOFF_DIR"]) / "mod_dc.dat" if "SIGNOFF_DIR" in os.environ else None)
+    level = args.level if args.level is not None else os.environ.get("SIGNOFF_LEVEL")
+    if data is None:
+        sys.exit("dc_code: no data file: give --data or set SIGNOFF_DIR")
+    if level is None:
+        sys.exit("dc_code: no input level: give --level or set SIGNOFF_LEVEL")
+    try:
+        figures = measure(data, float(level))
+    except BitstreamError as error:
+        sys.exit(f"dc_code: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
