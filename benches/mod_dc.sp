@@ -8,6 +8,7 @@ JURMA modulator, windowed DC code at one input level
 .param start = 1u
 .param clocks = 336
 .param level = 0
+.param incm = 0.9
 .csparam period = {period}
 .csparam start = {start}
 .csparam clocks = {clocks}
@@ -27,11 +28,11 @@ Rcm vcm_src vcm 100
 Ccm vcm 0 10p
 
 * CTIA MODEL
-* 5 kOhm and 2 pF per side around 0.9 V, full scale 0.8 V differential, so 0.4 V a side
-Vip vip_src 0 pwl(0 0 {start} {0.9 + 0.4 * level})
+* 5 kOhm and 2 pF per side around incm, full scale 0.8 V differential, so 0.4 V a side
+Vip vip_src 0 pwl(0 0 {start} {incm + 0.4 * level})
 Rip vip_src inp 5k
 Cip inp 0 2p
-Vin vin_src 0 pwl(0 0 {start} {0.9 - 0.4 * level})
+Vin vin_src 0 pwl(0 0 {start} {incm - 0.4 * level})
 Rin vin_src inn 5k
 Cin inn 0 2p
 
@@ -43,6 +44,8 @@ Vph2 ph2_src 0 pulse(0 {vdd} {start + 166n} 1n 1n 161n {period})
 Rph2 ph2_src phi2 100
 
 XMOD inp inn vrefp vrefn vcm phi1 phi2 y1 y2 vdda 0 jurma_mod
+
+.option klu
 
 .control
 set num_threads=1

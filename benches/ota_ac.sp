@@ -1,6 +1,6 @@
 JURMA OTA loop gains in both integrators, both phases, differential and common mode
 
-* SUPPLY, REFERENCES AND VCMI
+* SUPPLY AND REFERENCES
 Vdd vdda 0 {vdd}
 Vrp vrp_src 0 1.3
 Rrp vrp_src vrefp 100
@@ -11,7 +11,6 @@ Crn vrefn 0 10p
 Vcm vcm_src 0 0.9
 Rcm vcm_src vcm 100
 Ccm vcm 0 10p
-Vcmi vcmi 0 0.2
 
 * CTIA MODEL AND FIRST-STAGE OUTPUT
 Vip vip_src 0 0.9
@@ -46,15 +45,15 @@ Rclk clk_src clk 100
 Vy y 0 {vdd}
 Vyb yb 0 0
 
-* BIAS CURRENTS
+* BIAS
+* One bias block for each phase's pair of OTAs, with a meter in every reference line. The first
+* block's VCMI serves every setup.
+XBI r1i r2i vcmi vdda 0 jurma_bias
+XBS r1s r2s vcmi_spare vdda 0 jurma_bias
 Vb1i b1i r1i 0
 Vb1s b1s r1s 0
 Vb2i b2i r2i 0
 Vb2s b2s r2s 0
-Ib1i r1i 0 10u
-Ib1s r1s 0 10u
-Ib2i r2i 0 7u
-Ib2s r2s 0 7u
 
 * PROBES
 * Differential loop: Tian's method at the OTA inputs, a series source between each summing node
@@ -137,42 +136,63 @@ C2son o2sn 0 20f
 
 * HOLDING SOURCES
 * With the clocks stopped, CMC and the summing nodes have no DC path. In clocked operation the
-* summing nodes return to VCMI in every PHI1 and the switched capacitor settles when
-* CMC - VBN = output CM - VCM. Two DC servos per OTA solve those balances and hold each node
-* through 1 TOhm, which also covers junction leakage (0.2 pA at the fast hot corner). Their sense
-* paths are low-passed at 0.2 nHz, so the servos are open in every AC run.
-Ei1i ei1i 0 value={v(vcmi) - (v(g1ip) + v(g1in)) / 2}
-Ei1s ei1s 0 value={v(vcmi) - (v(g1sp) + v(g1sn)) / 2}
-Ei2i ei2i 0 value={v(vcmi) - (v(g2ip) + v(g2in)) / 2}
-Ei2s ei2s 0 value={v(vcmi) - (v(g2sp) + v(g2sn)) / 2}
-Ec1i ec1i 0 value={(v(o1ip) + v(o1in)) / 2 - v(vcm) + v(xota1i.vbn) - v(c1i)}
-Ec1s ec1s 0 value={(v(o1sp) + v(o1sn)) / 2 - v(vcm) + v(xota1s.vbn) - v(c1s)}
-Ec2i ec2i 0 value={(v(o2ip) + v(o2in)) / 2 - v(vcm) + v(xota2i.vbn) - v(c2i)}
-Ec2s ec2s 0 value={(v(o2sp) + v(o2sn)) / 2 - v(vcm) + v(xota2s.vbn) - v(c2s)}
+* summing nodes return to VCMI in every PHI1, the integrators keep their outputs apart by no more
+* than the signal, and the switched capacitor settles when CMC - VBN = output CM - VCM. DC servos
+* solve those balances and hold each node through 1 TOhm, which also covers junction leakage (a few
+* pA at the hot corners). Their sense paths are low-passed at 0.2 nHz, so they are open in every
+* AC run.
 .subckt servo e h
 R e f 1
 C f 0 1e9
-E h 0 f 0 1e6
+E h 0 f 0 1e4
 .ends servo
-XSI1I ei1i hi1i servo
-XSI1S ei1s hi1s servo
-XSI2I ei2i hi2i servo
-XSI2S ei2s hi2s servo
-XSC1I_ ec1i hc1i servo
-XSC1S_ ec1s hc1s servo
-XSC2I_ ec2i hc2i servo
-XSC2S_ ec2s hc2s servo
-R1ip hi1i s1ip 1T
-R1in hi1i s1in 1T
-R1sp hi1s s1sp 1T
-R1sn hi1s s1sn 1T
-R2ip hi2i s2ip 1T
-R2in hi2i s2in 1T
-R2sp hi2s s2sp 1T
-R2sn hi2s s2sn 1T
+
+Ei1i ei1i 0 value={v(vcmi) - (v(g1ip) + v(g1in)) / 2}
+Ed1i ed1i 0 value={v(o1in) - v(o1ip)}
+Ec1i ec1i 0 value={(v(o1ip) + v(o1in)) / 2 - v(vcm) + v(xota1i.vbn) - v(c1i)}
+XI1I ei1i hi1i servo
+XD1I ed1i hd1i servo
+XC1I ec1i hc1i servo
+Ep1i hp1i 0 value={v(hi1i) + v(hd1i)}
+En1i hn1i 0 value={v(hi1i) - v(hd1i)}
+R1ip hp1i s1ip 1T
+R1in hn1i s1in 1T
 Rc1i hc1i c1i 1T
+
+Ei1s ei1s 0 value={v(vcmi) - (v(g1sp) + v(g1sn)) / 2}
+Ed1s ed1s 0 value={v(o1sn) - v(o1sp)}
+Ec1s ec1s 0 value={(v(o1sp) + v(o1sn)) / 2 - v(vcm) + v(xota1s.vbn) - v(c1s)}
+XI1S ei1s hi1s servo
+XD1S ed1s hd1s servo
+XC1S ec1s hc1s servo
+Ep1s hp1s 0 value={v(hi1s) + v(hd1s)}
+En1s hn1s 0 value={v(hi1s) - v(hd1s)}
+R1sp hp1s s1sp 1T
+R1sn hn1s s1sn 1T
 Rc1s hc1s c1s 1T
+
+Ei2i ei2i 0 value={v(vcmi) - (v(g2ip) + v(g2in)) / 2}
+Ed2i ed2i 0 value={v(o2in) - v(o2ip)}
+Ec2i ec2i 0 value={(v(o2ip) + v(o2in)) / 2 - v(vcm) + v(xota2i.vbn) - v(c2i)}
+XI2I ei2i hi2i servo
+XD2I ed2i hd2i servo
+XC2I ec2i hc2i servo
+Ep2i hp2i 0 value={v(hi2i) + v(hd2i)}
+En2i hn2i 0 value={v(hi2i) - v(hd2i)}
+R2ip hp2i s2ip 1T
+R2in hn2i s2in 1T
 Rc2i hc2i c2i 1T
+
+Ei2s ei2s 0 value={v(vcmi) - (v(g2sp) + v(g2sn)) / 2}
+Ed2s ed2s 0 value={v(o2sn) - v(o2sp)}
+Ec2s ec2s 0 value={(v(o2sp) + v(o2sn)) / 2 - v(vcm) + v(xota2s.vbn) - v(c2s)}
+XI2S ei2s hi2s servo
+XD2S ed2s hd2s servo
+XC2S ec2s hc2s servo
+Ep2s hp2s 0 value={v(hi2s) + v(hd2s)}
+En2s hn2s 0 value={v(hi2s) - v(hd2s)}
+R2sp hp2s s2sp 1T
+R2sn hn2s s2sn 1T
 Rc2s hc2s c2s 1T
 
 .control
@@ -187,21 +207,16 @@ save v(vcm) v(vcmi) i(vb1i) i(vb1s) i(vb2i) i(vb2s)
 op
 let ocm_err = 0
 let icm_err = 0
-let iref = 1
 let sat_margin = 1
 let tail_margin = 1
 foreach k 1i 1s 2i 2s
   let ocm = abs((v(o{$k}p) + v(o{$k}n)) / 2 - v(vcm))
   let icm = abs((v(g{$k}p) + v(g{$k}n)) / 2 - v(vcmi))
-  let ib = abs(i(vb{$k}))
   if ocm > ocm_err
     let ocm_err = ocm
   end
   if icm > icm_err
     let icm_err = icm
-  end
-  if ib < iref
-    let iref = ib
   end
   foreach d xmpt xmp5 xmp6
     let margin = abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
@@ -225,6 +240,11 @@ foreach k 1i 1s 2i 2s
   if margin < tail_margin
     let tail_margin = margin
   end
+end
+* IREF is the first OTA's line, 10 uA nominal; the second runs at 0.7 of it
+let iref = abs(i(vb1i))
+if abs(i(vb1s)) < iref
+  let iref = abs(i(vb1s))
 end
 let ocm_err_mv = 1e3 * ocm_err
 let icm_err_mv = 1e3 * icm_err
@@ -258,7 +278,8 @@ if op_ok > 0.5
   ac dec 20 10 10g
   let failed = 0
   foreach k 1i 1s 2i 2s
-    * differential: Tian's return ratio, and the OTA's own gain from the source-driven run
+    * differential: Tian's return ratio, and the OTA's own gain from the source-driven run; the
+    * unity-gain frequency is where |T| falls to the feedback factor, T over that gain at 100 kHz
     let vx1 = ({$run1}.v(g{$k}p) - {$run1}.v(g{$k}n)) / 2
     let ix1 = ({$run1}.i(vt{$k}p) - {$run1}.i(vt{$k}n)) / 2
     let vo1 = ({$run1}.v(o{$k}p) - {$run1}.v(o{$k}n)) / 2
@@ -277,34 +298,21 @@ if op_ok > 0.5
     let cm_loop = -z12 * z21 / (z11 * z22)
     let cm_loop_db = db(cm_loop)
     let cm_loop_deg = 180 / pi * cph(cm_loop)
-    let idx = 0
-    while idx < 181
-      let d1 = real(frequency[idx])
-      let d2 = loop_db[idx]
-      let d3 = gain_ratio_db[idx]
-      let d4 = cm_loop_db[idx]
-      let d5 = db(vx1[idx])
-      let d6 = db(vo1[idx])
-      let d7 = loop_deg[idx]
-      let d8 = cm_loop_deg[idx]
-      echo dbg {$k} $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7 $&d8
-      let idx = idx + 10
-    end
-    let a0 = -1e3
-    let beta0 = 1e3
+    let dc_gain = -1e3
+    let feedback = 1e3
     let phase = 1e6
     let cm_phase = 1e6
-    meas ac a0 find gain_ratio_db at=10
-    meas ac beta0 find beta_db at=100k
+    meas ac dc_gain find gain_ratio_db at=10
+    meas ac feedback find beta_db at=100k
     meas ac phase find loop_deg when loop_db=0 fall=last
     meas ac cm_phase find cm_loop_deg when cm_loop_db=0 fall=last
-    let fu = -1
-    meas ac fu when loop_db=$&beta0 fall=last
-    if a0 < -999 | beta0 > 999 | phase > 1e5 | cm_phase > 1e5 | fu < 0
+    let unity = -1
+    meas ac unity when loop_db=$&feedback fall=last
+    if dc_gain < -999 | feedback > 999 | phase > 1e5 | cm_phase > 1e5 | unity < 0
       let failed = 1
     end
-    let gain{$k} = a0
-    let ugb{$k} = fu / 1e6
+    let gain{$k} = dc_gain
+    let ugb{$k} = unity / 1e6
     let pm{$k} = 180 + phase
     let cm_pm{$k} = 180 + cm_phase
   end
@@ -336,16 +344,24 @@ if op_ok > 0.5
       let ugb_mhz = ugb2_mhz
     end
     let pm_deg = pm1_int_deg
-    foreach k pm1_samp_deg pm2_int_deg pm2_samp_deg
-      if {$k} < pm_deg
-        let pm_deg = {$k}
-      end
+    if pm1_samp_deg < pm_deg
+      let pm_deg = pm1_samp_deg
+    end
+    if pm2_int_deg < pm_deg
+      let pm_deg = pm2_int_deg
+    end
+    if pm2_samp_deg < pm_deg
+      let pm_deg = pm2_samp_deg
     end
     let cm_pm_deg = cm_pm1_int_deg
-    foreach k cm_pm1_samp_deg cm_pm2_int_deg cm_pm2_samp_deg
-      if {$k} < cm_pm_deg
-        let cm_pm_deg = {$k}
-      end
+    if cm_pm1_samp_deg < cm_pm_deg
+      let cm_pm_deg = cm_pm1_samp_deg
+    end
+    if cm_pm2_int_deg < cm_pm_deg
+      let cm_pm_deg = cm_pm2_int_deg
+    end
+    if cm_pm2_samp_deg < cm_pm_deg
+      let cm_pm_deg = cm_pm2_samp_deg
     end
     print gain_db ugb_mhz pm_deg cm_pm_deg
   end

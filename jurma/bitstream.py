@@ -33,25 +33,35 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def grid_index(table, times):
+    """Rows of the table at the given times, which must lie on its grid."""
+    time = table["time"]
+    if len(times) and times[-1] > time[-1]:
+        raise BitstreamError(f"bitstream file ends at {time[-1]:.4g} s, before {times[-1]:.4g} s")
+    step = np.median(np.diff(time))
+    index = np.clip(np.searchsorted(time, times), 1, len(time) - 1)
+    index = np.where(np.abs(time[index - 1] - times) < np.abs(time[index] - times), index - 1, index)
+    if np.any(np.abs(time[index] - times) > step / 4):
+        raise BitstreamError("bitstream file is not on the sampling grid")
+    return index
+
+
+def sample_levels(table, column, times):
+    """Values of one column at the given times."""
+    for name in ("time", column):
+        if name not in table:
+            raise BitstreamError(f"bitstream file has no column {name}")
+    return table[column][grid_index(table, times)]
+
+
 def sample(table, column, times, check_from=0):
     """Bits of one column at the given times, +1 above mid-rail and -1 below.
 
     Samples from index check_from on must be valid logic levels; earlier ones may be
     anything, because the bias is still settling there.
     """
-    for name in ("time", column, "v(vdda)"):
-        if name not in table:
-            raise BitstreamError(f"bitstream file has no column {name}")
-    time = table["time"]
-    step = np.median(np.diff(time))
-    index = np.searchsorted(time, times)
-    if len(times) and (index[-1] >= len(time)):
-        raise BitstreamError(f"bitstream file ends at {time[-1]:.4g} s, before {times[-1]:.4g} s")
-    index = np.where(np.abs(time[index - 1] - times) < np.abs(time[index] - times), index - 1, index)
-    if np.any(np.abs(time[index] - times) > step / 4):
-        raise BitstreamError("bitstream file is not on the sampling grid")
-    level = table[column][index]
-    half = table["v(vdda)"][index] / 2
+    level = sample_levels(table, column, times)
+    half = sample_levels(table, "v(vdda)", times) / 2
     bits = np.where(level > half, 1, -1)
     invalid = np.abs(level - half) < LOGIC_MARGIN * 2 * half
     invalid[:check_from] = False

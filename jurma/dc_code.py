@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurma.bitstream import BitstreamError, read_table, sample
+from jurma.bitstream import BitstreamError, read_table, sample, sample_levels
 from jurma.combiner import (BIAS_CLOCKS, TRIM_UNTRIMMED, trim_gain, triangular_window,
                             window_start, windowed_dc)
 
@@ -21,16 +21,14 @@ def clock_times(clocks):
     return START + (np.arange(clocks) + PHI2_PHASE) * PERIOD
 
 
-def settle_time(time, value, final):
-    """Time after START from which value stays within 2% of final."""
-    outside = np.abs(value - final) > SETTLE_BAND * abs(final)
-    outside &= time >= START
-    if not outside.any():
-        return 0.0
-    last = int(np.nonzero(outside)[0][-1])
-    if last + 1 >= len(time):
+def settle_clock(samples, final):
+    """First clock from which a once-a-clock sample stays within 2% of final."""
+    outside = np.nonzero(np.abs(samples - final) > SETTLE_BAND * abs(final))[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] + 1 >= len(samples):
         raise BitstreamError("VCMI never settles within 2%")
-    return time[last + 1] - START
+    return int(outside[-1] + 1)
 
 
 def first_active_clock(bits, longest_run=8):
@@ -53,14 +51,14 @@ def measure(path, level):
     y1 = sample(table, "v(y1)", times, check_from=BIAS_CLOCKS)
     y2 = sample(table, "v(y2)", times, check_from=BIAS_CLOCKS)
     code = windowed_dc(y1, y2, trim_gain(TRIM_UNTRIMMED))
-    window_times = (table["time"] >= times[window_start()]) & (table["time"] <= times[-1])
-    vcmi = table["v(xmod.vcmi)"]
+    vcmi = sample_levels(table, "v(xmod.vcmi)", times)
+    vcmi_final = vcmi[window_start():].mean()
     return {
         "dc_code": code,
         "error_pct": 100 * (code - level),
-        "bias_settle_us": 1e6 * settle_time(table["time"], vcmi, vcmi[window_times].mean()),
+        "bias_settle_us": 1e6 * PERIOD * settle_clock(vcmi, vcmi_final),
         "first_active_clock": first_active_clock(y1),
-        "vcmi_v": float(vcmi[window_times].mean()),
+        "vcmi_v": float(vcmi_final),
     }
 
 

@@ -85,3 +85,20 @@ def test_main_without_level_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_LEVEL", raising=False)
     with pytest.raises(SystemExit, match="no input level"):
         dc_code.main(["--data", str(tmp_path / "mod_dc.dat")])
+
+
+def test_settle_clock_known_answer():
+    samples = np.array([0.5, 0.3, 0.21, 0.199, 0.203, 0.2, 0.2])
+    assert dc_code.settle_clock(samples, 0.2) == 3
+
+
+def test_settle_clock_refuses_a_node_that_never_settles():
+    with pytest.raises(BitstreamError, match="never settles"):
+        dc_code.settle_clock(np.array([0.2, 0.2, 0.3]), 0.2)
+
+
+def test_first_active_clock_after_a_stuck_start():
+    bits = np.array([-1] * 20 + [1, -1] * 20)
+    assert dc_code.first_active_clock(bits) == 20
+    with pytest.raises(BitstreamError, match="holds one value"):
+        dc_code.first_active_clock(np.array([1, -1] * 20 + [1] * 20))
