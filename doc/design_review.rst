@@ -91,3 +91,27 @@ test or run that covers it. Findings whose test belongs to a later part of the w
        setting.
      - The Python combiner's unit test. The logic bench and the model print the same value once they
        exist.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The input capacitors have no reset switch, so the OTA input common mode settles at
+       VCMI + 0.9 V - (INP + INN) / 2. With a standard PMOS pair at ss, -40 C, 1.7 V, one input held
+       at 0.9 V and the other at 0.5 V put the pair's common mode at 0.4 V and left the tail 0.05 V.
+       No range was stated, and the bench drove only balanced inputs around 0.9 V.
+     - costs margin
+     - The input pair is lvt, which leaves the tail 0.56 V or more over saturation at ss_cold. The
+       port table states an input common-mode range of 0.8 to 1.0 V with balanced drive, whose
+       upper end is set by the summing node's kick below ground.
+     - The project row ``dc_error_input_cm``: ``mod_dc`` at ss_cold at both ends of the range, at
+       -0.5 and +0.5 FS.

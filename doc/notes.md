@@ -15,6 +15,45 @@ Failures met while building the first cut, each with its cause and fix.
   shaped first-stage noise, and an ideal run lost only 1.2 dB. The combiner test therefore checks an
   exact hand-worked sequence, which catches the delay, and uses SNDR only for the sign of y2.
 
+- **Run time.** A `mod_dc` run takes about 6 minutes of one core at tt, not the 2 minutes planned.
+  A 30-clock run with `rusage` showed about 110 accepted time points a clock at 5 to 6 Newton
+  iterations each, and 70% of the time in device evaluation of about 450 BSIM4 instances. The
+  phase generator, the comparators and the DAC gates put about a dozen sharp edges in every clock,
+  and each needs its own fine steps. KLU cut the time by 30% and stays in the deck. Looser
+  tolerances (abstol, vntol) gained under 10%, and a larger trtol was not taken because it trades
+  accuracy of the charge transfer for time.
+- **Runs killed at the corners.** With 19 runs sharing 8 cores the ff_cold runs passed the bench's
+  10 minute limit and gave no value. A ff_cold run takes about 18 minutes of one core: a 12-clock
+  run showed about 150 time points a clock at 11 Newton iterations each, all of them on the clock
+  edges. Gear integration, a larger trtol, looser tolerances and rshunt changed that by less than
+  10%. The bench's limit is now 60 minutes, and the whole sign-off takes about 30 minutes on 8 cores.
+
+## OTA
+
+- **OTA powered up with no current.** The whole modulator at tt read -83% FS at 0 FS with V2 at the
+  rail. Inside OTA1 VBN sat at 0.37 V and VBPC at 1.73 V, so every branch was off. The sink
+  reference VBN is fed through a PMOS cascode biased by VBPC, and VBPC was pulled down by a sink
+  gated by VBN, a loop with a stable zero-current state. `ota_ac` never saw it, because its
+  operating point converged to the live state. VBPC's sink now mirrors the VBNC diode, which is fed
+  from IBIAS alone.
+- **Mirror copy carried 25% too much.** The kit picks its model bin from the total width, so a 2 um
+  copy of a 50 um device used other parameters. Every mirror is built from unit devices with `m`
+  (and `mult`, so that mismatch still scales with area).
+- **Summing nodes at 0.05 V in `ota_ac`.** Junction leakage of a few pA outweighed the 1 TOhm ties
+  at tt and more at ff_hot. Each tie is now driven by a filtered DC loop that is open in AC.
+- **Loop gain near -1 at low frequency.** The differential and common-mode probes first shared AC
+  runs, and the large common-mode injection leaked through the P and N asymmetry of the DAC levels.
+  They now run separately.
+- **No operating point at ss_cold, ss_hot and ff_hot.** Unequal leakage on the two summing nodes,
+  times 1 TOhm, made a differential input offset that drove the open differential loop to the
+  rails. A DC loop in the bench holds the output difference at zero.
+- **OTA1 gain of 56 dB at ff_hot.** The lvt pair's common source is only 0.57 V there, which left
+  it at the edge of saturation. VBNC was lowered, the PMOS cascodes made 1 um and the NMOS cascodes
+  1.5 um long, and the sinks widened. The gain is now 61.2 dB there, the smallest margin of the
+  OTA rows.
+- **PMOS sources at 0.27 V.** The first VBPC diode left the sources with little Vsd and a gds of
+  8 uS. The diode was resized and leaves 0.37 V.
+
 ## Comparator
 
 - **Hysteresis from the SR latch.** The first cut decided every input under 400 mV with the sign of
