@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/jurma.toml
 LEVELS := -0.5 0 0.5
 
-.PHONY: all gmid mod test pytest signoff step noise clean
+.PHONY: all gmid mod plots test pytest signoff step noise clean
 
 all: mod
 
@@ -16,7 +16,13 @@ build/gmid/tt/nfet_01v8_l1.csv: scripts/gmid.py
 # MAIN JOB
 # the whole modulator at tt for the three input levels
 mod: gmid
-	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
+	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9
+
+# PLOTS
+# generated from the main job's +0.5 FS run and committed with their generator
+plots: mod
+	PYTHONPATH=. $(PYTHON) scripts/plot_mod.py build/signoff/jurma.sim.mod_dc/spec/mod_dc/tt_incm_0.9_level_0.5/mod_dc.dat \
+		--title "mod_dc at tt, +0.5 FS, schematic (make plots)" --out doc/mod_dc_tt.png
 
 # TESTS
 test: pytest signoff

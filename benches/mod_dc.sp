@@ -83,10 +83,10 @@ echo "summing_min = $&summing_min"
 
 * BITSTREAMS
 * sampled on a grid of period / 8, so PHI2 rising is every eighth point from start + 0.5 period
-linearize v(y1) v(y2) v(xmod.vcmi) v(vdda)
+linearize v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 set wr_singlescale
 set wr_vecnames
-wrdata mod_dc.dat v(y1) v(y2) v(xmod.vcmi) v(vdda)
+wrdata mod_dc.dat v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 echo "bitstream_file = 1"
 .endc
 .end
