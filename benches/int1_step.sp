@@ -1,20 +1,21 @@
 JURMA first integrator, largest step in the integration phase
 
 * TIMING
-* 3 MHz clocks from the end of the 1 us supply ramp. Clocks 0 to 45 run at a zero input with y1
-* alternating, clock 46 takes x = -0.707 FS with y1 = -1, and clock 47 repeats that input with
-* y1 = +1, the largest step. Its PHI2 is held high so that the same waveform gives both the value at
-* the normal falling edge and the final value.
+* Clocks 0 to 45 settle the bias and the integrator at zero input with y1 alternating. Clock 46
+* samples x = -0.707 FS with y1 = -1, and clock 47 takes the same input with y1 = +1, the largest
+* step. Its PHI2 stays high, so one waveform gives both the value at the normal falling edge and
+* the final value.
 .param period = 333.333n
 .param start = 1u
 .param benign = 46
 .param worst = {benign + 1}
-.param hold = 1.5u
+.param hold = 600n
 .param xworst = -0.707
 .csparam period = {period}
 .csparam start = {start}
 .csparam worst = {worst}
 .csparam hold = {hold}
+.csparam vdd = {vdd}
 
 * SUPPLY AND REFERENCES
 Vdd vdd_src 0 pwl(0 0 {start} {vdd})
@@ -64,6 +65,7 @@ XPH phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 jurma_phases
 XBIAS ib1 ib2 vcmi vdda 0 jurma_bias
 
 * STAGE 1
+* CMP1 loads V1 as in the modulator, but y1 comes from the bench.
 XSC1 inp inn vrefp vrefn vcmi y1 y1b a1p a1n v1p v1n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc1
 XOTA1 a1p a1n v1p v1n cmc1 vcm ib1 p1 p1b p2 p2b vdda 0 jurma_ota
 XCMP1 v1p v1n p1 q1 q1b vdda 0 jurma_comparator
@@ -102,19 +104,133 @@ Cwv2n v2n 0 20f
 Cwy2 y2 0 20f
 Cwy2b y2b 0 20f
 
+* TIME GRID
+* Every edge of this train is a breakpoint, which puts a time point at least every 0.25 ns in the
+* first 200 ns of the worst PHI2. A maximum step of that size over the whole run made the supply
+* ramp crawl, so the step is otherwise left free.
+Vgrid grid 0 pulse(0 1 {start + worst * period + 160n} 0.25n 0.25n 0.25n 1n 200)
+Rgrid grid 0 1k
+
+* SLOPE PROBE
+* The simulator's own integration gives dV1/dt as a capacitor current, which is free of the
+* numerical spikes that differentiating the saved points gives at breakpoints. The probe only
+* reads V1.
+Eslope slope_in 0 v1p v1n 1
+Cslope slope_in slope_out 1p
+Vslope slope_out 0 0
+
 .option klu
 
 .control
 set num_threads=1
-save v(phi2) v(p2) v(v1p) v(v1n) v(a1p) v(a1n) @m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id]
+save v(phi2) v(p2) v(v1p) v(v1n) v(a1p) v(a1n) i(vslope) @m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id]
 let rise = start + worst * period + 166n
 let stop = rise + hold
 let keep = rise - 2 * period
-tran 0.1n $&stop $&keep 0.5n
+let step = period / 8
+tran $&step $&stop $&keep
 
-linearize
+let half = vdd / 2
 let v1 = v(v1p) - v(v1n)
 let tail = abs(@m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id])
-wrdata int1_step.dat v1 v(a1p) v(a1n) v(p2) v(phi2) tail
+let failed = 0
+
+* EDGES
+* The worst PHI2 freezes where the normal one would, one period after the top-plate switches
+* opened in the clock before, which includes the phase generator's own delay.
+let before = rise - period - 10n
+let t_open = -1
+let t_rise = -1
+meas tran t_open when v(p2)=$&half fall=1 td=$&before
+meas tran t_rise when v(phi2)=$&half rise=2 td=$&before
+let freeze = t_open + period
+if t_open < 0 | t_rise < rise - 5n
+  let failed = 1
+end
+
+* STEP
+let v1_before = 1e3
+let v1_end = 1e3
+let v1_final = 1e3
+meas tran v1_before find v1 at=$&t_rise
+meas tran v1_end find v1 at=$&freeze
+meas tran v1_final find v1 at=$&stop
+let direction = 1
+if v1_final < v1_before
+  let direction = -1
+end
+
+* SLEWING
+* The clock edge and the bottom-plate step first throw V1 the wrong way, through the switch
+* overlap and through Ci1, so the slew rate is the peak slope towards the final value after V1
+* has turned. Slewing ends at the last time that slope falls through half its peak.
+let toward = direction * v1
+let slope = direction * i(vslope) / 1p
+let kick = 1e3
+let t_kick = -1
+meas tran kick min toward from=$&t_rise to=$&freeze
+let turn_level = kick + 1m
+meas tran t_kick when toward=$&turn_level rise=1 td=$&t_rise
+let slew = -1
+let slew_end = -1
+meas tran slew max slope from=$&t_kick to=$&freeze
+let slew_half = slew / 2
+meas tran slew_end when slope=$&slew_half fall=last td=$&t_kick
+if t_kick < t_rise | slew <= 0 | slew_end < t_kick | slew_end > freeze
+  let failed = 1
+end
+
+* SUMMING NODES
+let sum_p_min = 1e3
+let sum_n_min = 1e3
+let sum_p_max = -1e3
+let sum_n_max = -1e3
+meas tran sum_p_min min v(a1p) from=$&t_rise to=$&freeze
+meas tran sum_n_min min v(a1n) from=$&t_rise to=$&freeze
+meas tran sum_p_max max v(a1p) from=$&t_rise to=$&freeze
+meas tran sum_n_max max v(a1n) from=$&t_rise to=$&freeze
+
+* TAIL CURRENT
+let tail_mean = -1
+let clock_start = rise - period
+meas tran tail_mean avg tail from=$&clock_start to=$&rise
+
+if v1_before > 999 | v1_end > 999 | v1_final > 999 | sum_p_min > 999 | sum_n_min > 999
+  let failed = 1
+end
+if sum_p_max < -999 | sum_n_max < -999 | tail_mean < 0
+  let failed = 1
+end
+
+* FIGURES
+* The residual is taken against the final value of the held phase. A full-scale input moves V1 by
+* a1 0.8 V = 0.4 V, so 2^-11 of full scale is 195 uV at V1.
+if failed > 0.5
+  echo "int1_step: a measure failed, no figures printed"
+else
+  let slew_end_ns = (slew_end - t_rise) * 1e9
+  let slew_v_per_us = slew * 1e-6
+  let sum_min_v = sum_p_min
+  if sum_n_min < sum_min_v
+    let sum_min_v = sum_n_min
+  end
+  let sum_max_v = sum_p_max
+  if sum_n_max > sum_max_v
+    let sum_max_v = sum_n_max
+  end
+  let residual_mv = abs(v1_end - v1_final) * 1e3
+  let residual_lsb11 = abs(v1_end - v1_final) / 195.3125e-6
+  let step_v = v1_final - v1_before
+  let tail_ua = tail_mean * 1e6
+  echo "slew_end_ns = $&slew_end_ns"
+  echo "slew_v_per_us = $&slew_v_per_us"
+  echo "sum_min_v = $&sum_min_v"
+  echo "sum_max_v = $&sum_max_v"
+  echo "residual_mv = $&residual_mv"
+  echo "residual_lsb11 = $&residual_lsb11"
+  echo "step_v = $&step_v"
+  echo "v1_before_v = $&v1_before"
+  echo "tail_ua = $&tail_ua"
+end
 .endc
 .end

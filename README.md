@@ -40,7 +40,14 @@ layout or the model yet.
 | Bias settling after a 1 us supply ramp | 2.3 us | at most 10 us | `bias_startup` |
 | Reference current | 10.0 uA | at least 5 uA | `bias_startup` |
 
-The corners, the model, the logic and the drawn first integrator come later. `signoff/pending`
+Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The
+first integrator's largest step (`make step`) slews for 48 ns at ss_cold and leaves a residual of
+0.003 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise` (`make noise`) is 15.1 uV at tt,
+mostly sink flicker, with a sampled thermal part of 22.6 uV that is over its 16 uV budget.
+`doc/mod_dc_tt.png` shows the integrator outputs and bitstreams of the +0.5 FS run (`make plots`).
+
+The corners of the DC code are in `doc/datasheet.md`. The model, the logic and the drawn first
+integrator come later. `signoff/pending`
 lists every row, cell and fault that is not met or not built yet, with its reason.
 
 ## Ports of jurma_mod
@@ -83,4 +90,4 @@ row is met it ends `SIGNOFF OPEN`, and `.ci/run` prints `signoff/pending` after 
 | `scripts/` | the gm/ID sweep that writes `build/gmid/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | datasheet, design review, design notes and recorded runs |
+| `doc/` | datasheet, design review table, design notes, recorded runs and plots |

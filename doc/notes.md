@@ -54,6 +54,26 @@ Failures met while building the first cut, each with its cause and fix.
 - **PMOS sources at 0.27 V.** The first VBPC diode left the sources with little Vsd and a gds of
   8 uS. The diode was resized and leaves 0.37 V.
 
+## Recorded runs
+
+- **Supply ramp crawled in `int1_step`.** With a 0.5 ns maximum step over the whole run, the ramp
+  had not passed 0.45 us after 5 minutes of simulation. The cause was not found. The step is left
+  free, and a pulse train puts a breakpoint every 0.25 ns in the worst PHI2 only, so a run takes
+  1.7 minutes.
+- **False slew peaks.** `deriv()` fails its polynomial fit at breakpoints and gave spikes. The slope
+  is read from a capacitor probe instead (an E source driving 1 pF into a 0 V meter, in the bench).
+- **Wrong peak read as the slew rate.** The P2 edge and the kick through Ci1 gave slope peaks before
+  real slewing. The peak is taken only after V1 turns towards its final value.
+- **Holding resistors in the noise.** The current noise of the 1 TOhm ties swamped the result below
+  1 kHz. They and the servo resistors of the operating-point hold are set `noisy=0`.
+- **Noise plot names shift.** A single-point `.noise` run makes no totals plot, so fixed plot names
+  failed. Each run's plot is captured with `$curplot`.
+- **OTA1 sampled thermal noise over budget.** Referred to the OTA's input and folded by sampling,
+  the signal-path devices give 22.6 uV at tt and 23.7 uV at ss_hot, against 16 uV budgeted, while
+  flicker is within its budget. Settling has a large margin (a residual of 0.003 of 2^-11 at
+  ss_cold), so a narrower OTA1 bandwidth or sinks at a lower gm/ID can recover it. This is open and
+  matters to the model's SNDR.
+
 ## Comparator
 
 - **Hysteresis from the SR latch.** The first cut decided every input under 400 mV with the sign of
