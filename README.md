@@ -26,12 +26,12 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), run by `signoff sim signoff/jurma.toml BENCH --corner tt`. Nothing is from an extracted
-layout or the model yet.
+loads), taken at tt from one `signoff run signoff/jurma.toml` of this version on a clean clone
+(`.ci/run`). Nothing is from an extracted layout or the model yet.
 
 | Figure | Value at tt | Limit | Bench |
 |---|---|---|---|
-| Windowed DC code error at -0.5, 0, +0.5 FS | +0.024, +0.012, -0.037 %FS | within ±0.5 %FS | `mod_dc` |
+| Windowed DC code error at -0.5, 0, +0.5 FS | +0.037, -0.012, -0.037 %FS | within ±0.5 %FS | `mod_dc` |
 | Analog power (VDDA, references and VCM) | 431 uW | at most 550 uW | `mod_dc` |
 | OTA DC gain into the integrator load, worst of two | 68.1 dB | at least 60 dB | `ota_ac` |
 | OTA unity-gain bandwidth, worst of two | 52.7 MHz | at least 25 MHz | `ota_ac` |

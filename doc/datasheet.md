@@ -8,8 +8,8 @@ quantization error. The combiner y[n] = y1[n-1] + g (y2[n] - y2[n-1]) cancels th
 from the 5-bit trim code.
 
 Every figure here is from the schematic, with junction areas and estimated wire loads, and names
-the bench that made it. The corner figures come from `signoff run signoff/jurma.toml`, the others
-from `signoff sim` at tt.
+the bench that made it. The table comes from one `signoff run signoff/jurma.toml` of this version
+on a clean clone (`.ci/run`), whose figures are kept in `build/signoff/jurma/report.json`.
 
 ## Operating conditions
 
@@ -27,17 +27,17 @@ from `signoff sim` at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| DC code error, worst of -0.5, 0, +0.5 FS (%FS) | -0.037 | -0.024 | +0.024 | +0.012 | +0.024 | ±0.5 | `mod_dc` |
+| DC code error, largest of -0.5, 0, +0.5 FS (%FS) | 0.037 | 0.012 | 0.024 | 0.024 | 0.012 | 0.5 | `mod_dc` |
 | Analog power (uW) | 431 | 284 | 398 | 459 | 643 | 550 at tt | `mod_dc` |
-| OTA DC gain, worst of two (dB) | 68.1 | 66.6 | 67.4 | 66.9 | 61.2 | 60 | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two (MHz) | 52.7 | 44.2 | 44.4 | 66.3 | 67.2 | 25 | `ota_ac` |
+| OTA DC gain, worst of two (dB) | 68.1 | 66.3 | 67.3 | 66.8 | 61.2 | 60 | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two (MHz) | 52.7 | 44.2 | 44.4 | 66.2 | 67.2 | 25 | `ota_ac` |
 | Differential phase margin, worst of four (deg) | 73.7 | 70.3 | 76.3 | 68.4 | 73.8 | 60 | `ota_ac` |
-| CMFB phase margin, worst of four (deg) | 60.7 | 59.9 | 59.3 | 61.6 | 62.5 | 45 | `ota_ac` |
+| CMFB phase margin, worst of four (deg) | 60.7 | 59.9 | 60.0 | 62.7 | 63.1 | 45 | `ota_ac` |
 | Bias settling, 1 us ramp (us) | 2.3 | 2.5 | 2.8 | 1.8 | 2.0 | 10 | `bias_startup` |
 | Reference current (uA) | 10.0 | 7.0 | 9.8 | 10.0 | 13.9 | 5 | `bias_startup` |
 
 At ss_cold the input common mode was also run at 0.8 and 1.0 V, at -0.5 and +0.5 FS: the DC code
-error stayed within ±0.05 %FS (`mod_dc`, row `dc_error_input_cm`).
+error stayed within ±0.037 %FS (`mod_dc`, row `dc_error_input_cm`).
 
 ## Blocks
 
