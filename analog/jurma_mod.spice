@@ -2,7 +2,7 @@
 
 * CLOCKS AND BIAS
 XPH PHI1 PHI2 P1 P1B P1D P1DB P2 P2B P2D P2DB VDDA VSSA jurma_phases
-XBIAS IB1 IB2 VCMI VDDA VSSA jurma_bias
+XBIAS IB1 IB2 VCMI VCMI VDDA VSSA jurma_bias
 
 * STAGE 1
 XSC1 INP INN VREFP VREFN VCMI Y1 Y1B A1P A1N V1P V1N P1 P1D P1DB P2 P2D P2DB VDDA VSSA jurma_sc1

@@ -1,11 +1,12 @@
 .subckt jurma_sc1 INP INN VREFP VREFN VCMI Y1 Y1B AP AN OUTP OUTN P1 P1D P1DB P2 P2D P2DB VDDA VSSA
 
 * CAPACITORS
-* Cs1 = 800 fF and Ci1 = 1.6 pF per side (a1 = 0.5), 2 fF/um2 with 0.15 um edge growth
-XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Cs1 800 fF, kT/C 20 uV in band at 85 C
-XCSN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Cs1 800 fF
-XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ Ci1 1.6 pF, twice Cs1
-XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ Ci1 1.6 pF
+* One 200 fF unit (2 fF/um2 with 0.15 um edge growth) for all four, so that a1 = 0.5 is a count
+* of units and the common-centroid array is what is simulated
+XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4 $ Cs1 800 fF, kT/C 20 uV in band at 85 C
+XCSN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4 $ Cs1 800 fF
+XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8 mult=8 $ Ci1 1.6 pF, twice Cs1
+XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8 mult=8 $ Ci1 1.6 pF
 
 * INPUT SAMPLING, LATE PHASE
 * lvt gates pass 0.5 to 1.3 V at ss, -40 C, 1.7 V; 4/0.15 and 8/0.35 give about 0.4 kOhm
@@ -25,11 +26,20 @@ XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XTSN TOPN P2 AP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XTSP
 
 * DAC SELECT GATES
-* UP = P2D and Y1 puts VREFP on the INP side, DOWN = P2D and Y1B puts VREFN there
-XNUP UPB P2D Y1 VDDA VSSA jurma_nand2
-XIUP UP UPB VDDA VSSA jurma_inv
-XNDN DOWNB P2D Y1B VDDA VSSA jurma_nand2
-XIDN DOWN DOWNB VDDA VSSA jurma_inv
+* UP = P2D and Y1 puts VREFP on the INP side, DOWN = P2D and Y1B puts VREFN there. The gates are
+* drawn inside the cell, so they are transistors here rather than jurma_nand2 and jurma_inv.
+XGUPNA UPB P2D UPM VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice minimum
+XGUPNB UPM Y1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XGUPPA UPB P2D VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 fF select line in under 1 ns
+XGUPPB UPB Y1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPPA
+XGUPIN UP UPB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four switch gates, 30 fF
+XGUPIP UP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for hole mobility
+XGDNNA DOWNB P2D DNM VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPNA
+XGDNNB DNM Y1B VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPNB
+XGDNPA DOWNB P2D VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPPA
+XGDNPB DOWNB Y1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPPA
+XGDNIN DOWN DOWNB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XGUPIN
+XGDNIP DOWN DOWNB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XGUPIP
 
 * REFERENCE SWITCHES, LATE PHASE
 XRPPN VREFP UP BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input gates, VREFP settles through 100 Ohm
@@ -54,4 +64,6 @@ CWUP UP VSSA 6f $ select lines across both sides
 CWUB UPB VSSA 6f
 CWDN DOWN VSSA 6f
 CWDB DOWNB VSSA 6f
+CWUM UPM VSSA 0.5f
+CWDM DNM VSSA 0.5f
 .ends jurma_sc1

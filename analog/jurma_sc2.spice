@@ -1,15 +1,15 @@
 .subckt jurma_sc2 V1P V1N VREFP VREFN VCM VCMI Y1 Y1B Y2 Y2B AP AN OUTP OUTN P1 P1D P1DB P2 P2D P2DB VDDA VSSA
 
 * CAPACITORS
-* a2 = 0.25 with c = 1: Cs2v/Ci2 = a2/a1, Cs2y/Ci2 = Cs2d/Ci2 = a2
-XCVP TOPP BVP sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ Cs2v 400 fF samples V1
-XCVN TOPN BVN sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ Cs2v 400 fF
+* Stage 1's 200 fF unit throughout. a2 = 0.25 with c = 1: Cs2v/Ci2 = a2/a1, Cs2y/Ci2 = Cs2d/Ci2 = a2
+XCVP TOPP BVP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2 mult=2 $ Cs2v 400 fF samples V1
+XCVN TOPN BVN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2 mult=2 $ Cs2v 400 fF
 XCYP TOPP BYP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cs2y 200 fF subtracts y1
 XCYN TOPN BYN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cs2y 200 fF
 XCDP TOPP BDP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cs2d 200 fF, DAC of y2
 XCDN TOPN BDN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cs2d 200 fF
-XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Ci2 800 fF keeps V2 within 0.70 to 1.10 V
-XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ Ci2 800 fF
+XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4 $ Ci2 800 fF keeps V2 within 0.70 to 1.10 V
+XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4 $ Ci2 800 fF
 
 * V1 SAMPLING, LATE PHASE
 XSVPN V1P P1D BVP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of stage 1's, for half the capacitor

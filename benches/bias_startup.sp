@@ -4,7 +4,7 @@ JURMA bias start-up from a supply ramp
 Vdd vdda 0 pwl(0 0 {ramp} {vdd})
 
 * BIAS
-Xbias ib1 ib2 vcmi vdda 0 jurma_bias
+Xbias ib1 ib2 vcmi vcmi vdda 0 jurma_bias
 
 * OTA BIAS PIN LOADS
 Vsense1 vdda load1 0

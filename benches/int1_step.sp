@@ -62,7 +62,7 @@ Ry1b y1b_src y1b 100
 
 * CLOCKS AND BIAS
 XPH phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 jurma_phases
-XBIAS ib1 ib2 vcmi vdda 0 jurma_bias
+XBIAS ib1 ib2 vcmi vcmi vdda 0 jurma_bias
 
 * STAGE 1
 * CMP1 loads V1 as in the modulator, but y1 comes from the bench.

@@ -48,8 +48,8 @@ Vyb yb 0 0
 * BIAS
 * One bias block for each phase's pair of OTAs, with a meter in every reference line. The first
 * block's VCMI serves every setup.
-XBI r1i r2i vcmi vdda 0 jurma_bias
-XBS r1s r2s vcmi_spare vdda 0 jurma_bias
+XBI r1i r2i vcmi vcmi vdda 0 jurma_bias
+XBS r1s r2s vcmi_spare vcmi_spare vdda 0 jurma_bias
 Vb1i b1i r1i 0
 Vb1s b1s r1s 0
 Vb2i b2i r2i 0

@@ -40,7 +40,7 @@ Vyb yb 0 0
 
 * BIAS
 * IB2 has no OTA2 here, so its sink is parked on the supply.
-XBIAS ib1 ib2 vcmi vdda 0 jurma_bias
+XBIAS ib1 ib2 vcmi vcmi vdda 0 jurma_bias
 Vib1 b1 ib1 0
 Vib2 vdda ib2 0
 
