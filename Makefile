@@ -1,9 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC ?= magic
 CONFIG := signoff/jurma.toml
-LEVELS := -0.5 0 0.5
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := jurma_ota jurma_sc1
 
-.PHONY: all gmid mod plots test pytest signoff step noise clean
+.PHONY: all gmid layout layout-png stage2-drive mod plots test pytest signoff step noise clean
 
 all: mod
 
@@ -13,16 +17,37 @@ gmid: build/gmid/tt/nfet_01v8_l1.csv
 build/gmid/tt/nfet_01v8_l1.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
+# LAYOUT
+# Magic exits 0 after a script error, so each GDS is removed first and must exist afterwards.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# generated from the built GDS and committed with their generator
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/jurma_ota.gds doc/jurma_ota_layout.png \
+		--title "jurma_ota as drawn by layout/jurma_ota.tcl (make layout-png)"
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/jurma_sc1.gds doc/jurma_sc1_layout.png \
+		--title "jurma_sc1 as drawn by layout/jurma_sc1.tcl (make layout-png)"
+
+# STAGE-2 BENCH DRIVE
+stage2-drive:
+	PYTHONPATH=. $(PYTHON) scripts/stage2_drive.py
+
 # MAIN JOB
 # the whole modulator at tt for the three input levels
-mod: gmid
+mod: gmid layout
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9
 
 # PLOTS
 # generated from the main job's +0.5 FS run and committed with their generator
 plots: mod
 	PYTHONPATH=. $(PYTHON) scripts/plot_mod.py build/signoff/jurma.sim.mod_dc/spec/mod_dc/tt_incm_0.9_level_0.5/mod_dc.dat \
-		--title "mod_dc at tt, +0.5 FS, schematic (make plots)" --out doc/mod_dc_tt.png
+		--title "mod_dc at tt, +0.5 FS, extracted first integrator (make plots)" --out doc/mod_dc_tt.png
 
 # TESTS
 test: pytest signoff
@@ -30,18 +55,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration is run, and the target fails if any of them did.
+signoff: gmid layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # RECORDED RUNS
 # results, failures too, are copied into doc/runs/
 step:
-	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold | tee doc/runs/int1_step_ss_cold.txt
-	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot | tee doc/runs/int1_step_ff_hot.txt
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --schematic | tee doc/runs/int1_step_ss_cold.txt
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot --schematic | tee doc/runs/int1_step_ff_hot.txt
 
 noise:
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt | tee doc/runs/ota_noise_tt.txt
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner ss_hot | tee doc/runs/ota_noise_ss_hot.txt
+	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt
+	$(SIGNOFF) sim $(CONFIG) ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
 
 clean:
 	rm -rf build

@@ -71,21 +71,4 @@ XS7P TN P2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 XS8N BN P2 VBN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XS1N
 XS8P BN P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XS1P
 
-* WIRE LOADS
-CWOP OUTP VSSA 3f $ 30 um to the cell edge
-CWON OUTN VSSA 3f
-CWFP FP VSSA 2f
-CWFN FN VSSA 2f
-CWSP SP VSSA 2f
-CWSN SN VSSA 2f
-CWT TAIL VSSA 3f $ 30 um across the pair
-CWC CMC VSSA 4f $ runs under both sink arrays
-CWB VBN VSSA 4f
-CWBN VBNC VSSA 4f
-CWBP VBPC VSSA 4f
-CWI IBIAS VSSA 3f $ gate line of the PMOS mirrors
-CWTP TP VSSA 1f
-CWTN TN VSSA 1f
-CWBPL BP VSSA 1f
-CWBNL BN VSSA 1f
 .ends jurma_ota

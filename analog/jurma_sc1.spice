@@ -51,19 +51,4 @@ XRNNP VREFN UPB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 XRPNN VREFP DOWN BOTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of XRPPN
 XRPNP VREFP DOWNB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of XRPPP
 
-* WIRE LOADS
-CWTP TOPP VSSA 4f $ 40 um of top-plate route
-CWTN TOPN VSSA 4f
-CWBP BOTP VSSA 18f $ 50 um of route and the Cs1 bottom plate over substrate
-CWBN BOTN VSSA 18f
-CWAP AP VSSA 5f $ summing node, 50 um to the OTA
-CWAN AN VSSA 5f
-CWOP OUTP VSSA 30f $ Ci1 bottom plate over substrate
-CWON OUTN VSSA 30f
-CWUP UP VSSA 6f $ select lines across both sides
-CWUB UPB VSSA 6f
-CWDN DOWN VSSA 6f
-CWDB DOWNB VSSA 6f
-CWUM UPM VSSA 0.5f
-CWDM DNM VSSA 0.5f
 .ends jurma_sc1

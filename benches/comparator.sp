@@ -56,17 +56,22 @@ Cqb qb 0 25f
 .control
 set num_threads=1
 save clk q qb inp inn sp sn vdda vdd#branch
-tran 0.05n 5340n 0 0.2n
+* The default reltol of 1e-3 with 0.2 ns steps flipped the 1 and 2 mV decisions at tt, ss_cold
+* and ff_hot. With reltol 1e-4 and 0.1 ns steps the bits match a run at 0.02 ns steps.
+option reltol=1e-4
+tran 0.05n 5340n 0 0.1n
 
 * SEQUENCE
-* Decision k is taken at the CLK rising edge k * 333.333 ns. The inputs alternate in sign, so
-* Q and QB toggle on every decision and each one gives a delay.
+* Decision k is taken at the CLK rising edge k * 333.333 ns and read 10 ns before the next one.
+* The inputs alternate in sign, so every right decision toggles Q and QB. A wrong one counts as an
+* error, and its outputs are still searched for a late edge or a glitch.
 let tper = 333.333e-9
 let half = v(vdda)[0] / 2
 compose expect values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 let count = length(expect)
 let errors = 0
 let decisions = 0
+let timed = 0
 let delay = 0
 let kick = 0
 let residual = 0
@@ -87,34 +92,59 @@ while k <= count
   let t_left = t_edge + tper - 2e-9
 
   * decision
-  let q_level = -1
+  let q_level = -1e3
+  let qb_level = -1e3
   meas tran q_level find v(q) at=$&t_sample
-  if q_level < 0
+  meas tran qb_level find v(qb) at=$&t_sample
+  if q_level = -1e3 | qb_level = -1e3
     let failed = 1
   end
   let bit = 0
   if q_level > half
     let bit = 1
   end
-  if bit ne expect[k - 1]
+  let bit_b = 0
+  if qb_level > half
+    let bit_b = 1
+  end
+  if (bit ne expect[k - 1]) | (bit_b eq bit)
     let errors = errors + 1
   end
   let decisions = decisions + 1
 
   * delay
+  * An output is timed by its last crossing between the clock edge and the read, and only if it
+  * crosses there. One that holds its level gives no edge to time.
   if k > 1
     let t_clk = -1
-    let t_q = -1
-    let t_qb = -1
     meas tran t_clk when v(clk)=$&half rise=1 from=$&t_from to=$&t_to
-    meas tran t_q when v(q)=$&half cross=LAST from=$&t_from to=$&t_to
-    meas tran t_qb when v(qb)=$&half cross=LAST from=$&t_from to=$&t_to
-    if t_clk < 0 | t_q < 0 | t_qb < 0
+    if t_clk < 0
       let failed = 1
     end
-    let t_late = t_q
-    if t_qb > t_q
-      let t_late = t_qb
+    let t_late = t_clk
+    let edges = 0
+    foreach output q qb
+      let top = -1e3
+      let bottom = 1e3
+      meas tran top max v($output) from=$&t_from to=$&t_sample
+      meas tran bottom min v($output) from=$&t_from to=$&t_sample
+      if top = -1e3 | bottom = 1e3
+        let failed = 1
+      end
+      if top > half & bottom < half
+        let t_cross = -1
+        meas tran t_cross when v($output)=$&half cross=LAST from=$&t_from to=$&t_sample
+        if t_cross < 0
+          let failed = 1
+        end
+        if t_cross > t_late
+          let t_late = t_cross
+        end
+        let edges = edges + 1
+      end
+    end
+    if edges = 2
+      let timed = timed + 1
     end
     if t_late - t_clk > delay
       let delay = t_late - t_clk
@@ -173,6 +203,8 @@ let idd = 1
 meas tran idd avg vdd#branch from=$&t_start to=$&t_stop
 
 * FIGURES
+* With no decision that toggled both outputs, delay_ns is left out so that its row fails rather
+* than reading zero.
 if failed > 0 | idd > 0
   echo "comparator: a measure failed, no figures printed"
 else
@@ -183,7 +215,12 @@ else
   let idd_ua = -idd * 1e6
   print errors
   print decisions
-  print delay_ns
+  print timed
+  if timed > 0
+    print delay_ns
+  else
+    echo "comparator: no decision toggled both outputs, no delay printed"
+  end
   print kickback_mv
   print kickback_diff_mv
   print kickback_left_uv

@@ -51,9 +51,11 @@ XMOD inp inn vrefp vrefn vcm phi1 phi2 y1 y2 vdda 0 jurma_mod
 set num_threads=1
 save v(y1) v(y2) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.a1p) v(xmod.a1n) v(xmod.vcmi)
 + v(vdda) v(vrefp) v(vrefn) v(vcm) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
-let step = period / 8
+* The data grid is period / 16 while the largest step stays at period / 8.
+let step = period / 16
+let largest = period / 8
 let stop = start + clocks * period
-tran $&step $&stop
+tran $&step $&stop 0 $&largest
 
 * WINDOW
 * clock n starts at start + n * period; settling clocks 45 to 76, window 77 to 331
@@ -82,7 +84,8 @@ end
 echo "summing_min = $&summing_min"
 
 * BITSTREAMS
-* sampled on a grid of period / 8, so PHI2 rising is every eighth point from start + 0.5 period
+* on a grid of period / 16, so PHI2 rising is every sixteenth point from start + 0.5 period, the end
+* of PHI1 is 7/16 and the end of PHI2 15/16 of a period into each clock
 linearize v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 set wr_singlescale
 set wr_vecnames

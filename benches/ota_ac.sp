@@ -13,10 +13,14 @@ Rcm vcm_src vcm 100
 Ccm vcm 0 10p
 
 * CTIA MODEL AND FIRST-STAGE OUTPUT
-Vip vip_src 0 0.9
+* The input common mode incm sets the OTA input common mode to VCMI + 0.9 V - incm, because the
+* input capacitors have no reset switch.
+.param incm = 0.9
+.csparam incm = {incm}
+Vip vip_src 0 {incm}
 Rip vip_src inp 5k
 Cip inp 0 2p
-Vin vin_src 0 0.9
+Vin vin_src 0 {incm}
 Rin vin_src inn 5k
 Cin inn 0 2p
 Vv1 v1 0 0.9
@@ -134,9 +138,50 @@ C2sn s2sn 0 20f
 C2sop o2sp 0 20f
 C2son o2sn 0 20f
 
+* SATURATION REPLICAS
+* The extracted OTAs have renumbered devices, so their operating points are read from one finger
+* of each signal device group, rebuilt here on buffered copies of the OTA's own node voltages.
+* Each replica carries the finger's bias exactly and loads nothing. Its own nodes start with c,
+* because ngspice does not tell fp from FP.
+.subckt replica VDDA IBIAS INP INN TAIL FP FN SP SN OUTP OUTN VBN VBNC VBPC CMC
+EVD cvd 0 VDDA 0 1
+EIB cib 0 IBIAS 0 1
+EIP cip 0 INP 0 1
+EIN cin 0 INN 0 1
+ET ct 0 TAIL 0 1
+EFP cfp 0 FP 0 1
+EFN cfn 0 FN 0 1
+ESP csp 0 SP 0 1
+ESN csn 0 SN 0 1
+EOP cop 0 OUTP 0 1
+EON con 0 OUTN 0 1
+EBN cbn 0 VBN 0 1
+EBNC cbnc 0 VBNC 0 1
+EBPC cbpc 0 VBPC 0 1
+ECMC ccmc 0 CMC 0 1
+XMPT ct cib cvd cvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMP5 csp cib cvd cvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMP6 csn cib cvd cvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMP1 cfn cip ct ct sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2 cfp cin ct ct sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN1 cfp cbn 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN2 cfn cbn 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN1C cfp ccmc 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN2C cfn ccmc 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN3 cop cbnc cfp 0 sky130_fd_pr__nfet_01v8 w=0.95 l=1.5 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XMN4 con cbnc cfn 0 sky130_fd_pr__nfet_01v8 w=0.95 l=1.5 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XMP3 cop cbpc csp cvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP4 con cbpc csn cvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends replica
+
+XREP1I vdda b1i g1ip g1in xota1i.tail xota1i.fp xota1i.fn xota1i.sp xota1i.sn o1ip o1in xota1i.vbn xota1i.vbnc xota1i.vbpc c1i replica
+XREP1S vdda b1s g1sp g1sn xota1s.tail xota1s.fp xota1s.fn xota1s.sp xota1s.sn o1sp o1sn xota1s.vbn xota1s.vbnc xota1s.vbpc c1s replica
+XREP2I vdda b2i g2ip g2in xota2i.tail xota2i.fp xota2i.fn xota2i.sp xota2i.sn o2ip o2in xota2i.vbn xota2i.vbnc xota2i.vbpc c2i replica
+XREP2S vdda b2s g2sp g2sn xota2s.tail xota2s.fp xota2s.fn xota2s.sp xota2s.sn o2sp o2sn xota2s.vbn xota2s.vbnc xota2s.vbpc c2s replica
+
 * HOLDING SOURCES
 * With the clocks stopped, CMC and the summing nodes have no DC path. In clocked operation the
-* summing nodes return to VCMI in every PHI1, the integrators keep their outputs apart by no more
+* summing nodes return to VCMI (stage 1: VCMI + 0.9 V - incm) in every PHI1, the integrators keep their outputs apart by no more
 * than the signal, and the switched capacitor settles when CMC - VBN = output CM - VCM. DC servos
 * solve those balances and hold each node through 1 TOhm, which also covers junction leakage (a few
 * pA at the hot corners). Their sense paths are low-passed at 0.2 nHz, so they are open in every
@@ -147,7 +192,7 @@ C f 0 1e9
 E h 0 f 0 1e4
 .ends servo
 
-Ei1i ei1i 0 value={v(vcmi) - (v(g1ip) + v(g1in)) / 2}
+Ei1i ei1i 0 value={v(vcmi) + 0.9 - incm - (v(g1ip) + v(g1in)) / 2}
 Ed1i ed1i 0 value={v(o1in) - v(o1ip)}
 Ec1i ec1i 0 value={(v(o1ip) + v(o1in)) / 2 - v(vcm) + v(xota1i.vbn) - v(c1i)}
 XI1I ei1i hi1i servo
@@ -159,7 +204,7 @@ R1ip hp1i s1ip 1T
 R1in hn1i s1in 1T
 Rc1i hc1i c1i 1T
 
-Ei1s ei1s 0 value={v(vcmi) - (v(g1sp) + v(g1sn)) / 2}
+Ei1s ei1s 0 value={v(vcmi) + 0.9 - incm - (v(g1sp) + v(g1sn)) / 2}
 Ed1s ed1s 0 value={v(o1sn) - v(o1sp)}
 Ec1s ec1s 0 value={(v(o1sp) + v(o1sn)) / 2 - v(vcm) + v(xota1s.vbn) - v(c1s)}
 XI1S ei1s hi1s servo
@@ -195,6 +240,16 @@ R2sp hp2s s2sp 1T
 R2sn hn2s s2sn 1T
 Rc2s hc2s c2s 1T
 
+* STARTING POINT
+* The servo loops have a DC gain of 1e4 around the OTA. The extracted netlists need a start near the
+* answer and more Newton iterations than the default, or they fall into gmin stepping for minutes.
+.option itl1=1000
+.nodeset v(o1ip)=0.9 v(o1in)=0.9 v(o1sp)=0.9 v(o1sn)=0.9 v(o2ip)=0.9 v(o2in)=0.9 v(o2sp)=0.9 v(o2sn)=0.9
+.nodeset v(g1ip)={1.3 - incm} v(g1in)={1.3 - incm} v(g1sp)={1.3 - incm} v(g1sn)={1.3 - incm}
+.nodeset v(g2ip)=0.4 v(g2in)=0.4 v(g2sp)=0.4 v(g2sn)=0.4
+.nodeset v(hd1i)=0 v(hd1s)=0 v(hd2i)=0 v(hd2s)=0
+.nodeset v(hi1i)={1.3 - incm} v(hi1s)={1.3 - incm} v(hi2i)=0.4 v(hi2s)=0.4
+
 .control
 set num_threads=1
 save v(vcm) v(vcmi) i(vb1i) i(vb1s) i(vb2i) i(vb2s)
@@ -205,13 +260,18 @@ save v(vcm) v(vcmi) i(vb1i) i(vb1s) i(vb2i) i(vb2s)
 
 * OPERATING POINT
 op
+* stage 2 samples V1, whose common mode is VCM, so only stage 1 follows incm
+let shift_1i = 0.9 - incm
+let shift_1s = 0.9 - incm
+let shift_2i = 0
+let shift_2s = 0
 let ocm_err = 0
 let icm_err = 0
 let sat_margin = 1
 let tail_margin = 1
 foreach k 1i 1s 2i 2s
   let ocm = abs((v(o{$k}p) + v(o{$k}n)) / 2 - v(vcm))
-  let icm = abs((v(g{$k}p) + v(g{$k}n)) / 2 - v(vcmi))
+  let icm = abs((v(g{$k}p) + v(g{$k}n)) / 2 - v(vcmi) - shift_{$k})
   if ocm > ocm_err
     let ocm_err = ocm
   end
@@ -219,24 +279,24 @@ foreach k 1i 1s 2i 2s
     let icm_err = icm
   end
   foreach d xmpt xmp5 xmp6
-    let margin = abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin = abs(@m.xrep{$k}.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep{$k}.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
     if margin < sat_margin
       let sat_margin = margin
     end
   end
   foreach d xmp1 xmp2 xmp3 xmp4
-    let margin = abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin = abs(@m.xrep{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if margin < sat_margin
       let sat_margin = margin
     end
   end
   foreach d xmn1 xmn2 xmn1c xmn2c xmn3 xmn4
-    let margin = abs(@m.xota{$k}.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota{$k}.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin = abs(@m.xrep{$k}.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep{$k}.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin < sat_margin
       let sat_margin = margin
     end
   end
-  let margin = abs(@m.xota{$k}.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota{$k}.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xrep{$k}.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep{$k}.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < tail_margin
     let tail_margin = margin
   end

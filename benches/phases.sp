@@ -33,6 +33,7 @@ let delay_min = 1
 let delay_max = 0
 let gap_12 = 1
 let gap_21 = 1
+let top_first = 1
 let skew = 0
 let skew_early = 0
 let failed = 0
@@ -97,6 +98,19 @@ while k <= 3
     let gap_21 = p1_next - p2d_dn
   end
 
+  * top plate first
+  * Each early phase and its complement must open the top-plate switch before the late pair
+  * opens the bottom-plate one.
+  let opened_1 = p1d_dn - p1_dn
+  let opened_2 = p1db_up - p1b_up
+  let opened_3 = p2d_dn - p2_dn
+  let opened_4 = p2db_up - p2b_up
+  foreach lead opened_1 opened_2 opened_3 opened_4
+    if $lead < top_first
+      let top_first = $lead
+    end
+  end
+
   * skew
   let skew_1 = abs(p1d_up - p1db_dn)
   let skew_2 = abs(p1d_dn - p1db_up)
@@ -134,6 +148,11 @@ else
   let late_delay_max_ns = delay_max * 1e9
   let gap_p1d_p2_ns = gap_12 * 1e9
   let gap_p2d_p1_ns = gap_21 * 1e9
+  let nonoverlap_ns = gap_p1d_p2_ns
+  if gap_p2d_p1_ns < nonoverlap_ns
+    let nonoverlap_ns = gap_p2d_p1_ns
+  end
+  let top_first_ns = top_first * 1e9
   let skew_ns = skew * 1e9
   let skew_early_ns = skew_early * 1e9
   let idd_ua = -idd * 1e6
@@ -141,6 +160,8 @@ else
   print late_delay_max_ns
   print gap_p1d_p2_ns
   print gap_p2d_p1_ns
+  print nonoverlap_ns
+  print top_first_ns
   print skew_ns
   print skew_early_ns
   print idd_ua

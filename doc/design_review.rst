@@ -59,8 +59,10 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - With VCMI = 0.3 V the tail keeps 0.15 V against a 0.2 V saturation voltage at ss_cold, so gm
        falls where UGB has the least room.
      - costs margin
-     - VCMI = 0.2 V and the input pair's well tied to its source.
-     - ``ota_ac`` prints the tail's Vsd less its saturation voltage (at least 50 mV at ss_cold).
+     - VCMI = 0.2 V and the input pair's well tied to its source. Once the pair was lvt (C1), VCMI was
+       raised to 0.4 V for the gain at ff_hot (L2).
+     - ``ota_ac`` prints the tail's Vsd less its saturation voltage (at least 50 mV at ss_cold, where
+       it is 345 mV at INCM 0.8 V).
    * - R7
      - nfet_01v8 has about five times the flicker noise of pfet_01v8 per area. Sinks of 6.5/1 um give
        about 61 uV in band against the 20 uV budgeted, and the total reaches 72 dB with no margin.
@@ -77,8 +79,8 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - costs yield on dc_error
      - A DC error budget with OTA1 offset 3 sigma of at most 2.5 mV, met with long sinks and larger
        pair and source areas.
-     - Not built yet: a recorded fixed-seed run of 30 offset samples at tt and ss_cold, listed in
-       signoff/pending.
+     - Row ``ota1_offset``: ``ota_offset`` with 30 fixed-seed samples at tt, 3 sigma at most 2.5 mV,
+       and ``dc_error_mismatch``, the whole modulator at 0 FS with 5 samples (L5).
    * - R9
      - The start-up row allows 10 us, which is 30 clocks. A bench that counts its settling clocks
        from 0 V sees a modulator that starts working at clock 40 to 44 and DC errors of 0.5 to 0.95%.
@@ -119,3 +121,68 @@ Cases from the second review
        upper end is set by the summing node's kick below ground.
      - The project row ``dc_error_input_cm``: ``mod_dc`` at ss_cold at both ends of the range, at
        -0.5 and +0.5 FS.
+
+Cases from the review of the first transistor cut
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The windowed DC code weights y2 only through g (y2[n] - y2[n-1]), which the window telescopes
+       to a few end terms. A stage 2 with y1 and its complement swapped rails, y2 sticks, and every
+       DC-code and power row still passes.
+     - blocks sndr and noise_excess
+     - ``mod_dc`` and a short ``stage2`` bench fit both stage equations by least squares from V1 at
+       the end of PHI1, V2 at the end of PHI2, y1 and y2, and print a1, stage 2's weights, the
+       coefficient c = a1 kv / kd, the code nearest 1/c and the fit residuals.
+     - Rows ``stage2_code``, ``stage2_residual``, ``stage2_weight_ratio`` at every corner,
+       ``modulator_code``, ``modulator_residual1`` and ``modulator_residual2`` at every corner at
+       -0.5 and +0.5 FS. The planted fault ``sc2_y1_swapped`` fails ``stage2_code``.
+   * - L2
+     - ``ota_ac`` held the summing nodes at VCMI whatever the input common mode. With VCMI at 0.2 V
+       and INCM at 1.0 V the lvt pair of OTA1 left saturation at ff_hot and its operating-point
+       check failed (60.7 dB at INCM 0.9 V).
+     - costs margin on ota_gain
+     - ``ota_ac`` takes ``incm``. VCMI was raised from 0.2 to 0.4 V (two units of nine in the
+       divider), which lifts both pairs' common source by 0.2 V. The tail keeps 345 mV over
+       saturation at ss_cold and INCM 0.8 V, and the summing node gains 0.2 V of room. The stated
+       input range of 0.8 to 1.0 V is kept.
+     - Rows ``ota_gain_input_cm``, ``ota_ugb_input_cm``, ``ota_phase_margin_input_cm`` and
+       ``cmfb_phase_margin_input_cm`` at INCM 0.8 and 1.0 V at every corner, ``dc_error_input_cm`` at
+       ss_cold and ff_hot, ``summing_node`` at every corner and ``summing_node_input_cm``.
+   * - L3
+     - Cs1 and Ci1 were single squares whose 2:1 ratio rested on an assumed edge growth, the input
+       pair was one 80 um finger a side, and the bias's K = 4 was a 96 um device against a 24 um one.
+     - blocks the drawn rows
+     - Every capacitor of both stages is a count of one 200 fF cap_mim_m3_1 unit (Cs1 4, Ci1 8,
+       Cs2v 2, Cs2y and Cs2d 1, Ci2 4). The pair is 16 fingers of 5 um a side, the bias mirrors are
+       2.4 um units (K = 40/10). The DAC select gates of stage 1 are transistors inside jurma_sc1,
+       so that the drawn cell is a leaf.
+     - LVS of both drawn cells in ``signoff/first_integrator.toml``. Every bench of
+       ``signoff/jurma.toml`` simulates the extracted netlists.
+   * - L4
+     - The VCMI follower's stability was shown nowhere.
+     - specification: every feedback amplifier's stability
+     - The follower senses its output through its own pin VCMIS, which the top level ties to VCMI,
+       so a bench can break the loop there.
+     - Row ``vcmi_buffer_phase_margin`` (``vcmi_loop``) at every corner.
+   * - L5
+     - No transistor run had mismatch, so the DC-error rows could not fail on offset.
+     - costs yield on dc_error
+     - Offset benches with fixed seeds. Matched devices are separate instances, and the extracted
+       cells carry one device a finger, each with its own draw.
+     - Rows ``ota1_offset`` and ``comparator_offset`` (30 samples, 3 sigma, tt) and
+       ``dc_error_mismatch`` (``mod_dc`` at 0 FS, 5 samples, tt).
+   * - L6
+     - The bottom-plate order, the non-overlap and the comparator's decisions fed no row.
+     - costs margin
+     - Rows on the existing benches.
+     - Rows ``phase_nonoverlap``, ``top_plate_first``, ``comparator_errors`` and
+       ``comparator_delay`` at every corner. The crossed corners are recorded in ``doc/runs/``.

@@ -10,11 +10,14 @@ import numpy as np
 from jurma.bitstream import BitstreamError, read_table, sample, sample_levels
 from jurma.combiner import (BIAS_CLOCKS, TRIM_UNTRIMMED, trim_gain, triangular_window,
                             window_start, windowed_dc)
+from jurma.stage_fit import CollinearError, FitError, fit, printed, read_clocks
 
 PERIOD = 1 / 3e6
 START = 1e-6            # clocks start when the supply ramp ends
 PHI2_PHASE = 0.5        # PHI2 rises half a period into each clock
 SETTLE_BAND = 0.02
+COLUMNS = {"v1p": "v(xmod.v1p)", "v1n": "v(xmod.v1n)", "v2p": "v(xmod.v2p)", "v2n": "v(xmod.v2n)",
+           "y1": "v(y1)", "y2": "v(y2)"}
 
 
 def clock_times(clocks):
@@ -44,7 +47,18 @@ def first_active_clock(bits, longest_run=8):
     return int(edges[stuck[-1] + 1])
 
 
+def stage_figures(table):
+    """Figure lines of both stage fits over the windowed clocks, or one line saying why there are none."""
+    first = window_start()
+    v1, v2, y1, y2 = read_clocks(table, first, len(triangular_window()) + 1, COLUMNS, START, PERIOD)
+    try:
+        return printed(fit(v1, v2, y1, y2))
+    except CollinearError as refusal:
+        return [f"stage fit refused, no stage figures: {refusal}"]
+
+
 def measure(path, level):
+    """DC-code figures by name, and the printed lines of the stage fits."""
     table = read_table(path)
     clocks = window_start() + len(triangular_window())
     times = clock_times(clocks)
@@ -53,13 +67,14 @@ def measure(path, level):
     code = windowed_dc(y1, y2, trim_gain(TRIM_UNTRIMMED))
     vcmi = sample_levels(table, "v(xmod.vcmi)", times)
     vcmi_final = vcmi[window_start():].mean()
-    return {
+    figures = {
         "dc_code": code,
         "error_pct": 100 * (code - level),
         "bias_settle_us": 1e6 * PERIOD * settle_clock(vcmi, vcmi_final),
         "first_active_clock": first_active_clock(y1),
         "vcmi_v": float(vcmi_final),
     }
+    return figures, stage_figures(table)
 
 
 def main(argv=None):
@@ -74,11 +89,17 @@ def main(argv=None):
     if level is None:
         sys.exit("dc_code: no input level: give --level or set SIGNOFF_LEVEL")
     try:
-        figures = measure(data, float(level))
-    except BitstreamError as error:
+        level = float(level)
+    except ValueError:
+        sys.exit(f"dc_code: input level {level!r} is not a number")
+    try:
+        figures, stage_lines = measure(data, level)
+    except (BitstreamError, FitError) as error:
         sys.exit(f"dc_code: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for line in stage_lines:
+        print(line)
 
 
 if __name__ == "__main__":
