@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := jurma_ota jurma_sc1
 
-.PHONY: all gmid layout layout-png stage2-drive mod plots test pytest signoff step noise clean
+.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step noise clean
 
 all: mod
 
@@ -27,6 +27,13 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
+# Magic's capacitance extraction, with parallel fingers merged for simulation
+extract: layout
+	$(SIGNOFF) extract signoff/first_integrator.toml --out build/signoff/extract --to build/extracted
+	for cell in $(DRAWN); do \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
 # generated from the built GDS and committed with their generator
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/jurma_ota.gds doc/jurma_ota_layout.png \
@@ -40,7 +47,7 @@ stage2-drive:
 
 # MAIN JOB
 # the whole modulator at tt for the three input levels
-mod: gmid layout
+mod: gmid extract
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9
 
 # PLOTS
@@ -56,7 +63,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any of them did.
-signoff: gmid layout
+signoff: gmid extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # RECORDED RUNS

@@ -1,8 +1,8 @@
 .subckt jurma_comparator INP INN CLK Q QB VDDA VSSA
 
 * INPUT PAIR AND TAIL
-XM1 fp INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 6 at L 0.5, 45 uA peak, 0.75 um2 for 10 mV sigma
-XM2 fn INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 6 at L 0.5, 45 uA peak, 0.75 um2 for 10 mV sigma
+XM1 fp INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2 a side: 30 samples gave 7.5 mV sigma with the latch, 3 sigma under 30 mV
+XM2 fn INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM1
 XM3 tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 1 at full drive, triode, 70 mV drop at the 90 uA peak
 
 * REGENERATIVE LATCH

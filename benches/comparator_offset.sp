@@ -21,6 +21,14 @@ Rinn sn inn 5k
 Cinp inp 0 0.3p
 Cinn inn 0 0.3p
 
+* STEP CONTROL
+* The latch resolves within about 0.5 ns of the clock edge, and a largest step of 0.2 ns there
+* decided inputs of 10 mV the wrong way. Breakpoints every 25 ps for 6 ns from each rising edge
+* keep the step small where the decisions are made, so the rest of a trial can take 1 ns steps.
+* This gave the same thresholds as a 20 ps step everywhere.
+Vfine1 fine1 0 PULSE(0 1 19.9n 25p 25p 25p 100p 61)
+Vfine2 fine2 0 PULSE(0 1 353.2n 25p 25p 25p 100p 61)
+
 * DEVICE UNDER TEST
 X1 inp inn clk q qb vdda 0 jurma_comparator
 
@@ -29,33 +37,29 @@ Cq q 0 25f
 Cqb qb 0 25f
 
 .csparam supply = {vdd}
-.param largest = 50p
-.csparam largest = {largest}
 
 .control
 set num_threads=1
 save q qb
 
 * SEARCH
-* The latch resolves within about 0.5 ns of the clock edge, so the largest step is 50 ps. With
-* 0.2 ns or more, inputs of 10 mV and above were decided the wrong way.
-* A preset of -0.1 V gives the threshold from a low decision (rising), +0.1 V the one from a high
-* decision (falling). Each search first checks the decisions at the ends of +-64 mV, then halves
-* the interval ten times, to 0.125 mV.
+* A preset of -0.3 V gives the threshold from a low decision (rising), +0.3 V the one from a high
+* decision (falling). Each search first checks the decisions at the ends of +-128 mV, then halves
+* the interval eleven times, to 0.125 mV.
 let half = supply / 2
 let failed = 0
 let threshold_rise = 0
 let threshold_fall = 0
-foreach preset -0.1 0.1
+foreach preset -0.3 0.3
   alter vpre dc = $preset
   let expect_preset = 0
   if $preset > 0
     let expect_preset = 1
   end
-  let low = -0.064
-  let high = 0.064
+  let low = -0.128
+  let high = 0.128
   let step = 0
-  while step < 12
+  while step < 13
     if step = 0
       let level = low
     else
@@ -66,18 +70,18 @@ foreach preset -0.1 0.1
       end
     end
     alter vtrial dc = $&level
-    tran 0.1n 530n 0 $&largest
+    tran 0.1n 530n 0 1n
 
     * decisions
-    let q_preset = -1
-    let qb_preset = -1
-    let q_trial = -1
-    let qb_trial = -1
+    let q_preset = -100
+    let qb_preset = -100
+    let q_trial = -100
+    let qb_trial = -100
     meas tran q_preset find v(q) at=340n
     meas tran qb_preset find v(qb) at=340n
     meas tran q_trial find v(q) at=525n
     meas tran qb_trial find v(qb) at=525n
-    if q_preset < 0 | qb_preset < 0 | q_trial < 0 | qb_trial < 0
+    if q_preset < -50 | qb_preset < -50 | q_trial < -50 | qb_trial < -50
       let failed = 1
     end
     if abs(q_preset - qb_preset) < half | abs(q_trial - qb_trial) < half
@@ -118,7 +122,7 @@ end
 
 * FIGURES
 if failed > 0.5
-  echo comparator_offset: a decision was missing, undecided or outside +-64 mV, no figures printed
+  echo comparator_offset: a decision was missing, undecided or outside +-128 mV, no figures printed
 else
   let offset_mv = 1e3 * (threshold_rise + threshold_fall) / 2
   let hysteresis_mv = 1e3 * (threshold_rise - threshold_fall)

@@ -54,7 +54,9 @@ C1on o1n 0 20f
 
 * SATURATION REPLICAS
 * The extracted OTA has renumbered devices, so its operating point is read from one finger of each
-* signal device group, rebuilt here on buffered copies of the OTA's own node voltages.
+* signal device group, rebuilt here on buffered copies of the OTA's own node voltages. A replica
+* draws its own mismatch, so its margins are good to a few millivolts. Its inner nodes carry an r
+* because ngspice ignores case and would join fp to the FP port.
 .subckt replica VDDA IBIAS INP INN TAIL FP FN SP SN OUTP OUTN VBN VBNC VBPC CMC
 EVD rvd 0 VDDA 0 1
 EIB rib 0 IBIAS 0 1
@@ -120,9 +122,9 @@ save v(vcm) v(vcmi) i(vb1) v(a1p) v(a1n) v(o1p) v(o1n) v(c1) v(xota1.vbn)
 op
 
 * CHECKS
-* The output common mode settles where CMC - VBN = output CM - VCM, and the sinks' mismatch moves
-* it by up to about 12 mV in 30 samples, so its window is 50 mV and the servo's own balance is
-* checked separately.
+* The output common mode settles where CMC - VBN = output CM - VCM, and mismatch between the sinks
+* and their reference moves it by up to about 18 mV in 30 samples. Its window is therefore 50 mV,
+* and the servo's own balance is checked separately.
 let ocm_err_mv = 1e3 * abs((v(o1p) + v(o1n)) / 2 - v(vcm))
 let cmfb_err_mv = 1e3 * abs((v(o1p) + v(o1n)) / 2 - v(vcm) + v(xota1.vbn) - v(c1))
 let icm_err_mv = 1e3 * abs((v(a1p) + v(a1n)) / 2 - v(vcmi) - 0.9 + incm)

@@ -43,7 +43,7 @@ XC1N top1n bot1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4
 RS1P bot1p CTIA 400
 RS1N bot1n CTIA 400
 
-* Stage 2 top plates, Cs2v, Cs2y and Cs2d of both sides
+* Stage 2 top plates, Cs2v, Cs2y and Cs2d of both sides, bottom plates at AC ground
 XT2P top2p P VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2N top2n P VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2P top2p VCM sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4

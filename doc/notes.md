@@ -104,3 +104,63 @@ Failures met while building the first cut, each with its cause and fix.
 
 - **Side comments.** A `*` in the middle of a SPICE line is read as more device parameters, not as a
   comment. Sizing comments beside a device start with `$`.
+
+## Drawable netlist and input common mode
+
+- **What the drawable netlist moved.** With the capacitors as 200 fF units, the pair in fingers and
+  the bias from unit devices (schematic, VCMI still 0.2 V), `mod_dc` at tt gave DC-code errors of
+  +0.049, +0.012 and -0.024 %FS at -0.5, 0 and +0.5 FS (before: +0.037, -0.012, -0.037) and 443 uW
+  (before: 431 uW). IREF rose from 10.0 to 10.25 uA at tt. `ota_ac` moved by under 1 dB and 2 degrees
+  except OTA1's gain at ff_hot, below.
+
+- **OTA1 gain at ff_hot fell to 58.2 dB.** Writing the input pair as 16 fingers of 5 um moved it into
+  another model bin (2.5 dB), and the bias mirrors built from 2.4 um units raised IREF at ff_hot from
+  13.9 to 14.35 uA (0.5 dB). The pair's common source is lowest at ff_hot, where it sat at the edge of
+  saturation.
+- **Pair out of saturation at INCM = 1.0 V.** With `ota_ac` taking the input common mode, OTA1 at
+  ff_hot gave 65.4 dB at 0.8 V, 60.7 dB at 0.9 V, and failed its operating-point check at 1.0 V.
+  VCMI was raised from 0.2 to 0.4 V (the divider tap at two units of nine), which lifts the pair's
+  common source by 0.2 V. The worst gain is now 63.8 dB (ff_hot, 1.0 V) and the tail keeps 345 mV
+  over saturation at ss_cold and 0.8 V. The stated 0.8 to 1.0 V range is kept.
+
+## Drawn first integrator
+
+- **LVS refused the schematic.** The wire-load capacitors are ideal elements, which signoff will not
+  match against a layout. The drawn cells lost their wire-load groups when they got their layout.
+- **Device probes found nothing.** Extraction renumbers devices (X0, X1 ...), so `ota_ac`'s saturation
+  checks on `@m.xota...` failed. The bench now rebuilds one finger of each signal device group on
+  buffered copies of the OTA's own node voltages and reads vds and vdsat there.
+- **Singular matrix in the replicas.** Their copy nodes were named like the ports (fp and FP), and
+  ngspice ignores case, so each copy source drove the OTA's own node. The copies now start with c.
+- **`ota_ac` spent minutes in gmin stepping.** The extracted netlists did not converge directly from
+  zero. Node sets on the outputs and summing nodes and `itl1=1000` gave an operating point in 18 s at
+  tt. At ss_cold gmin stepping is still needed (about a minute for each of the five operating points
+  of a run), so the bench's time limit is 30 minutes. KLU refuses node sets and was slower without them.
+- **mod_dc four times slower.** Magic writes one device a finger, 353 in the OTA against 42 in the
+  schematic, and a mod_dc run at tt passed 24 CPU minutes. `make extract` merges parallel fingers
+  back into devices with m (scripts/merge_fingers.py), keeping every extracted capacitor and the
+  total junction areas, and signoff simulates that netlist (`extracted` in signoff/jurma.toml). The
+  merged OTA gave the same `ota_ac` figures within 0.2%.
+- **Unused port.** jurma_sc1's P2DB drives no device. The layout carries it as a labelled stub so
+  that the ports match.
+- **Layout pictures without a title.** The PNG script skipped its title quietly when PIL was
+  missing. The title is now drawn by KLayout and PIL is not used.
+
+## Mismatch
+
+- **Comparator offset over budget.** 30 samples gave a mean of -1.1 mV and sigma 10.2 mV, so the
+  3 sigma band reached -31.6 mV. The budget had taken the sigma of one device, not of the pair, and
+  left out the latch. The pair is now 3/0.5 um a side (1.5 um2), which gave sigma 7.5 mV.
+- **OTA1 offset over budget (open).** 30 samples gave sigma 1.9 mV against the 0.83 mV that 3 sigma
+  of 2.5 mV allows. The lvt pair gives 1.8 mV of it, because pfet_01v8_lvt matches about half as
+  well as pfet_01v8 per area. Area alone would need about 6.5 times the pair and would halve the
+  feedback factor. The attempts are kept in doc/runs/ota1_offset_attempts.md.
+
+## Stage-2 fit
+
+- **A swapped y1 passed at 0.3 FS.** With the stage-2 bench driven by an ideal stage 1 at 0.3 FS, a
+  stage 2 with y1 and its complement swapped stayed in range and only the sign of the weight ratio
+  showed it. The drive is now 0.62 FS, where a swapped stage 2 rails, and the weight ratio has a row.
+- **0 FS cannot be fitted.** Stage 1 idles at fs/2 there, so v1 and y1 are collinear. The fit refuses
+  with a message and the mod_dc rows on the fit read the -0.5 and +0.5 FS runs.
+
