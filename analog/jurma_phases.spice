@@ -3,8 +3,8 @@
 * PHASE 1 GATING
 * P1 is held low until P2D has fallen. This keeps the non-overlap at every corner, whatever the
 * spread of the delay line.
-XM1 done2 P2D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 1 at full drive, minimum gate load on the phase
-XM2 done2 P2D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gm/ID 1 at full drive, twice the NMOS
+XM1 done2 P2D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2 slows the gate, so P1 rises at least 1.5 ns after P2D falls at every corner
+XM2 done2 P2D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM1, twice its width
 XM3 early1b PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, 0.1 mA into the next stage
 XM4 early1b done2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, 0.1 mA into the next stage
 XM5 early1b PHI1 stack1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, stacked pair matches the PMOS pull-up
@@ -41,8 +41,8 @@ XM26 P1DB late1pass VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 * PHASE 2 GATING
 * P2 is held low until P1D has fallen. This keeps the non-overlap at every corner, whatever the
 * spread of the delay line.
-XM27 done1 P1D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 1 at full drive, minimum gate load on the phase
-XM28 done1 P1D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gm/ID 1 at full drive, twice the NMOS
+XM27 done1 P1D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2 slows the gate, so P2 rises at least 1.5 ns after P1D falls at every corner
+XM28 done1 P1D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM27, twice its width
 XM29 early2b PHI2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, 0.1 mA into the next stage
 XM30 early2b done1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, 0.1 mA into the next stage
 XM31 early2b PHI2 stack2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 1 at full drive, stacked pair matches the PMOS pull-up

@@ -56,8 +56,8 @@ Cqb qb 0 25f
 .control
 set num_threads=1
 save clk q qb inp inn sp sn vdda vdd#branch
-* The default reltol of 1e-3 with 0.2 ns steps flipped the 1 and 2 mV decisions at tt, ss_cold
-* and ff_hot. With reltol 1e-4 and 0.1 ns steps the bits match a run at 0.02 ns steps.
+* The default reltol of 1e-3 with 0.2 ns steps decided the 1 and 2 mV inputs the wrong way at
+* all five corners. With reltol 1e-4 and 0.1 ns steps the bits match a run at 0.02 ns steps.
 option reltol=1e-4
 tran 0.05n 5340n 0 0.1n
 

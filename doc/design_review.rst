@@ -52,9 +52,10 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - OTA1 tail of 50 uA with output branches of at least 0.6 of the tail, a settling target of 2^-11,
        VCMI switches of standard NMOS with L of at least 0.5 um.
      - ``mod_dc`` prints the summing-node minimum. The recorded run ``make step`` (``int1_step``)
-       drives the worst step into the first integrator with stage 2 as its load. At ss_cold slewing
-       ended 48 ns after PHI2 rose, the summing node reached -0.24 V, and the residual when PHI2 fell
-       was 0.003 of 2^-11 of the output swing. At ff_hot the figures were 20 ns, -0.14 V and 0.003.
+       drives the worst step into the first integrator with stage 2 as its load (schematic, VCMI 0.4 V).
+       At ss_cold slewing ended 46 ns after PHI2 rose, the summing node reached -0.07 V, and the
+       residual when PHI2 fell was 0.006 of 2^-11 of the output swing. At ff_hot the figures were
+       18 ns, +0.04 V and 0.006.
    * - R6
      - With VCMI = 0.3 V the tail keeps 0.15 V against a 0.2 V saturation voltage at ss_cold, so gm
        falls where UGB has the least room.
@@ -70,9 +71,9 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - Sinks about 4 um long, sources of at least 2 um, the input pair about 1 um. The model takes
        the OTA's noise from ``.noise``.
      - The recorded run ``make noise`` (``ota_noise``), a ``.noise`` estimate of OTA1 in its
-       integration-phase hold, referred to its own input over 46 Hz to 23.4 kHz. Flicker was 14.5 uV
-       at tt and 15.1 uV at ss_hot, against 20 uV budgeted, with the four sinks the largest part.
-       The sampled thermal noise was 22.6 and 23.7 uV against 16 uV budgeted, which is still open.
+       integration-phase hold, referred to its own input over 46 Hz to 23.4 kHz. Flicker was 14.9 uV
+       at tt and 15.3 uV at ss_hot, against 20 uV budgeted, with the four sinks the largest part.
+       The sampled thermal noise was 23.1 and 23.9 uV against 16 uV budgeted, which is still open.
    * - R8
      - At the first sizes the OTA1 offset sigma was about 3.3 mV against a 4 mV DC error limit, so about
        a quarter of parts would fail. The corner rows run without mismatch and cannot see it.

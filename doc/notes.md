@@ -156,6 +156,22 @@ Failures met while building the first cut, each with its cause and fix.
   well as pfet_01v8 per area. Area alone would need about 6.5 times the pair and would halve the
   feedback factor. The attempts are kept in doc/runs/ota1_offset_attempts.md.
 
+## Phases and comparator
+
+- **Comparator bench voided itself.** With the default reltol and 0.2 ns steps ngspice decided the
+  1 and 2 mV inputs the wrong way, Q did not toggle and the delay measure found nothing. The bench
+  now runs at reltol 1e-4 and 0.1 ns, whose bits match a 0.02 ns run, and a wrong bit is counted
+  rather than voiding the run. `mod_dc` and `stage2` still take their decisions at the default
+  tolerances, where a bit within a few mV of zero may be the simulator's, which the loop treats
+  like comparator noise.
+- **Non-overlap under 1 ns at ss.** The late-phase delay is 4.5 ns at ss_cold against the 5 ns gap
+  of the clock inputs, so P1D fell after PHI2 had risen and only the three-stage gate held P2
+  back, for 0.63 to 0.73 ns. At ff, 85 C, 1.7 V with slow passives the gate was not active at all
+  (0.86 ns). The gating inverters (XM1, XM2, XM27, XM28) are now 2 um long, which gives at least
+  1.5 ns at every corner and crossing while the top plate still opens 2.2 ns or more first.
+- **Comparator kickback doubled.** The wider input pair raised the kickback on the bench's
+  5 kOhm / 0.3 pF inputs from 13 to 27 mV, and 6.5 uV of it is left at the next decision.
+
 ## Stage-2 fit
 
 - **A swapped y1 passed at 0.3 FS.** With the stage-2 bench driven by an ideal stage 1 at 0.3 FS, a
