@@ -25,30 +25,51 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), taken at tt from one `signoff run signoff/jurma.toml` of this version on a clean clone
-(`.ci/run`). Nothing is from an extracted layout or the model yet.
+The first integrator (`jurma_ota`, used by both stages, and `jurma_sc1`) is drawn by the scripts in
+`layout/`. It has no DRC error in the kit's KLayout deck or Magic's rules, and matches its schematic
+in LVS. Every transistor figure below comes from its capacitance-extracted netlist with the other
+blocks as schematics (junction areas and estimated wire loads). Each was taken from the one clean-clone
+`.ci/run` of this version, which ran `signoff run` on `signoff/jurma.toml`. Nothing is from the model
+yet.
 
-| Figure | Value at tt | Limit | Bench |
-|---|---|---|---|
-| Windowed DC code error at -0.5, 0, +0.5 FS | +0.037, -0.012, -0.037 %FS | within ±0.5 %FS | `mod_dc` |
-| Analog power (VDDA, references and VCM) | 431 uW | at most 550 uW | `mod_dc` |
-| OTA DC gain into the integrator load, worst of two | 68.1 dB | at least 60 dB | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two | 52.7 MHz | at least 25 MHz | `ota_ac` |
-| Differential phase margin, worst of four loads | 73.7 deg | at least 60 deg | `ota_ac` |
-| CMFB phase margin, worst of four loads | 60.7 deg | at least 45 deg | `ota_ac` |
-| Bias settling after a 1 us supply ramp | 2.3 us | at most 10 us | `bias_startup` |
-| Reference current | 10.0 uA | at least 5 uA | `bias_startup` |
+| Figure | tt | Worst over five corners | Limit | Bench |
+|---|---|---|---|---|
+| Windowed DC code error at -0.5, 0, +0.5 FS | 0.000, 0.000, 0.000 %FS | +0.049 %FS (ss_cold, INCM 0.8 V) | within ±0.5 %FS | `mod_dc` |
+| DC code error at 0 FS, five mismatch samples | -0.29 to +0.33 %FS | | within ±0.5 %FS | `mod_dc` |
+| Analog power (VDDA, references and VCM) | 446 uW | | at most 550 uW at tt | `mod_dc` |
+| Code of 1/c from both stage fits (c = 0.996 to 1.000) | 16 | 16 | 1 to 30 | `mod_dc`, `stage2` |
+| OTA DC gain into the integrator load, worst of two | 68.0 dB | 63.8 dB (ff_hot, INCM 1.0 V) | at least 60 dB | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two | 49.9 MHz | 40.6 MHz (ss_cold, INCM 0.8 V) | at least 25 MHz | `ota_ac` |
+| Differential phase margin, worst of four loads | 74.1 deg | 69.6 deg (ff_cold) | at least 60 deg | `ota_ac` |
+| CMFB phase margin, worst of four loads | 70.2 deg | 68.8 deg (ss_hot) | at least 45 deg | `ota_ac` |
+| Lowest summing node | +0.07 V | -0.10 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
+| VCMI follower phase margin | 84.8 deg | 83.9 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
+| OTA1 offset, mean ± 3 sigma of 30 samples | -4.9 to +5.0 mV (missed) | | ±2.5 mV | `ota_offset` |
+| Comparator offset, mean ± 3 sigma of 30 samples | -23.1 to +21.7 mV | | ±30 mV | `comparator_offset` |
+| Phase non-overlap | 1.69 ns | 1.69 ns (tt) | at least 1 ns | `phases` |
+| Comparator delay, decision errors | 0.96 ns, 0 | 1.37 ns (ss_cold), 0 | at most 10 ns, none | `comparator` |
+| Bias settling after a 1 us supply ramp | 2.5 us | 3.0 us (ss_hot) | at most 10 us | `bias_startup` |
+| Reference current | 10.3 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
 
-Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The
-first integrator's largest step (`make step`) slews for 48 ns at ss_cold and leaves a residual of
-0.003 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise` (`make noise`) is 15.1 uV at tt,
-mostly sink flicker, with a sampled thermal part of 22.6 uV that is over its 16 uV budget.
-`doc/mod_dc_tt.png` shows the integrator outputs and bitstreams of the +0.5 FS run (`make plots`).
+The OTA gain, bandwidth and both margins were also run at both ends of the 0.8 to 1.0 V input
+common-mode range at every corner (rows `*_input_cm`); the worst column includes them. The drawn OTA
+alone, with an ideal 10 uA reference and 1 pF a side, gives 67.3 to 68.8 dB and a unity-gain
+frequency of 34 to 45 MHz at tt, ss_cold and ff_hot (`signoff/first_integrator.toml`, row
+`ota_alone_gain`). `doc/jurma_ota_layout.png` and `doc/jurma_sc1_layout.png` show the two cells
+(`make layout-png`).
 
-The corners of the DC code are in `doc/datasheet.md`. The model, the logic and the drawn first
-integrator come later. `signoff/pending`
-lists every row, cell and fault that is not met or not built yet, with its reason.
+Two figures are not met and stand in `signoff/pending` with their reasons. OTA1's offset exceeds its
+2.5 mV budget, because the lvt input pair matches about half as well as a standard pfet per area
+(doc/runs/ota1_offset_attempts.md). At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing
+outside the locked corners, OTA1's gain is 58.5 dB (doc/runs/crossed_ota_ac.txt). The other crossed
+corners pass the phase, comparator, bias and stage-2 rows (`signoff/crossed.toml`).
+
+Two recorded runs sit outside the sign-off rows, on the schematic, and their output is kept in
+`doc/runs/`. The first integrator's largest step (`make step`) slews for 46 ns at ss_cold and
+leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise`
+(`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part of 23.1 uV that is
+over its 16 uV budget. The model, the trim procedure and the logic come later. `signoff/pending`
+lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
 
@@ -66,19 +87,31 @@ capacitors have no reset switch, so the input common-mode range is part of the p
 
 ## Running it
 
-The main job runs the whole modulator at tt for the three input levels and prints the DC codes
-and the power:
+The main job draws the first integrator, extracts it, and runs the whole modulator at tt for the three
+input levels, printing the DC codes, the power and the stage fits:
 
     make mod
 
-The tests run the unit tests of the measurement code and the whole sign-off:
+The tests run the unit tests of the measurement code and `signoff run` on every configuration in
+`signoff/` (`crossed`, `first_integrator` and `jurma`):
 
     make test
 
-Both need ngspice, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit in
+Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit in
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be installed on the machine.
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/jurma.toml` is signed off. Until every
-row is met it ends `SIGNOFF OPEN`, and `.ci/run` prints `signoff/pending` after it.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
+`SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it. The last
+clean-clone `.ci/run` took 64 minutes on 8 cores, with 365 minutes of CPU time in all;
+this is over the 45 minutes we aim at, mostly in 28 `mod_dc` runs of 7 to 12 CPU minutes on the
+extracted cells and in `ota_ac`, whose extracted operating point needs gmin stepping at the slow
+corners. On a machine with 2 cores expect about four times as long, which would pass the 120 minutes
+that CI allows, so the bench time has to come down before then.
+
+`make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
+Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with
+m, into `build/extracted/merged/`, which every bench of `signoff/jurma.toml` simulates. The merged
+netlist keeps every extracted capacitor. It gave the same `ota_ac` figures within 0.2% and makes a
+`mod_dc` run about four times faster than one device a finger.
 
 ## Layout of the project
 
@@ -86,8 +119,9 @@ row is met it ends `SIGNOFF OPEN`, and `.ci/run` prints `signoff/pending` after 
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
-| `jurma/` | the combiner, the windowed DC code and the ideal stage equations, in Python |
-| `scripts/` | the gm/ID sweep that writes `build/gmid/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `jurma/` | the combiner, the windowed DC code, the stage-equation fit and the ideal stage equations, in Python |
+| `layout/` | the Magic scripts that draw `jurma_ota` and `jurma_sc1` |
+| `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the layout and run plots |
+| `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review table, design notes, recorded runs and plots |

@@ -7,9 +7,11 @@ subtracts y1 and y2 through their own DAC capacitors, so it digitises the first 
 quantization error. The combiner y[n] = y1[n-1] + g (y2[n] - y2[n-1]) cancels that error, with g
 from the 5-bit trim code.
 
-Every figure here is from the schematic, with junction areas and estimated wire loads, and names
-the bench that made it. The table comes from one `signoff run signoff/jurma.toml` of this version
-on a clean clone (`.ci/run`), whose figures are kept in `build/signoff/jurma/report.json`.
+The first integrator (`jurma_ota`, which both stages use, and `jurma_sc1`) is drawn, and every
+transistor figure here is from its capacitance-extracted netlist with the other blocks as schematics
+(junction areas and estimated wire loads). Each names the bench that made it. The tables come from
+the one clean-clone `.ci/run` of this version (`signoff run` on `signoff/jurma.toml`), whose figures
+are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from the model yet.
 
 ## Operating conditions
 
@@ -20,24 +22,53 @@ on a clean clone (`.ci/run`), whose figures are kept in `build/signoff/jurma/rep
 | Clock | 3 MHz, two non-overlapping phases |
 | References | VREFP 1.3 V, VREFN 0.5 V, VCM 0.9 V |
 | Full scale | ±0.8 V differential |
-| Input common mode | 0.8 to 1.0 V, balanced drive |
+| Input common mode | 0.8 to 1.0 V, balanced drive (VCMI 0.4 V) |
 | Oversampling ratio | 64, band 23.4 kHz |
 
 ## Performance on transistors
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| DC code error, largest of -0.5, 0, +0.5 FS (%FS) | 0.037 | 0.012 | 0.024 | 0.024 | 0.012 | 0.5 | `mod_dc` |
-| Analog power (uW) | 431 | 284 | 398 | 459 | 643 | 550 at tt | `mod_dc` |
-| OTA DC gain, worst of two (dB) | 68.1 | 66.3 | 67.3 | 66.8 | 61.2 | 60 | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two (MHz) | 52.7 | 44.2 | 44.4 | 66.2 | 67.2 | 25 | `ota_ac` |
-| Differential phase margin, worst of four (deg) | 73.7 | 70.3 | 76.3 | 68.4 | 73.8 | 60 | `ota_ac` |
-| CMFB phase margin, worst of four (deg) | 60.7 | 59.9 | 60.0 | 62.7 | 63.1 | 45 | `ota_ac` |
-| Bias settling, 1 us ramp (us) | 2.3 | 2.5 | 2.8 | 1.8 | 2.0 | 10 | `bias_startup` |
-| Reference current (uA) | 10.0 | 7.0 | 9.8 | 10.0 | 13.9 | 5 | `bias_startup` |
+| DC code error, largest of -0.5, 0, +0.5 FS (%FS) | 0.000 | 0.024 | 0.024 | 0.024 | 0.012 | 0.5 | `mod_dc` |
+| Analog power (uW) | 446 | 294 | 410 | 476 | 662 | 550 at tt | `mod_dc` |
+| Coefficient c from both stage fits, ±0.5 FS | 0.9987 | 0.9981 | 0.9983 | 0.9983 | 0.9960 | code 1 to 30 | `mod_dc` |
+| Code nearest 1/c | 16 | 16 | 16 | 16 | 16 | 1 to 30 | `mod_dc` |
+| Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.1e-4 | 1.4e-4 | 1.3e-4 | 2.2e-4 | 1.6e-4 | 1e-3 | `mod_dc` |
+| Lowest summing node (V) | 0.071 | 0.000 | 0.044 | 0.096 | 0.130 | -0.3 | `mod_dc` |
+| OTA DC gain, worst of two, INCM 0.9 V (dB) | 68.0 | 66.2 | 67.6 | 66.6 | 66.0 | 60 | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two (MHz) | 49.9 | 40.7 | 41.9 | 62.1 | 61.7 | 25 | `ota_ac` |
+| Differential phase margin, worst of four (deg) | 74.1 | 71.1 | 76.3 | 69.6 | 73.7 | 60 | `ota_ac` |
+| CMFB phase margin, worst of four (deg) | 70.2 | 69.7 | 68.8 | 73.2 | 72.4 | 45 | `ota_ac` |
+| Bias settling, 1 us ramp (us) | 2.5 | 2.9 | 3.0 | 2.0 | 2.1 | 10 | `bias_startup` |
+| Reference current (uA) | 10.3 | 7.2 | 10.0 | 10.4 | 14.3 | 5 | `bias_startup` |
+| Stage 2 alone: coefficient c, code of 1/c | 1.000, 16 | 0.9998, 16 | 0.9998, 16 | 0.9993, 16 | 0.9996, 16 | code 1 to 30 | `stage2` |
+| OTA DC gain at INCM 0.8 / 1.0 V (dB) | 68.0 / 68.0 | 66.2 / 66.2 | 67.9 / 67.1 | 66.6 / 66.6 | 66.8 / 63.8 | 60 | `ota_ac` |
+| VCMI follower phase margin (deg) | 84.8 | 85.5 | 85.4 | 83.9 | 84.0 | 60 | `vcmi_loop` |
+| Phase non-overlap (ns) | 1.69 | 1.94 | 1.98 | 2.62 | 2.41 | 1 | `phases` |
+| Top plate open before bottom plate (ns) | 3.18 | 4.47 | 4.56 | 2.23 | 2.48 | 1 | `phases` |
+| Comparator delay (ns), decision errors | 0.96, 0 | 1.37, 0 | 1.27, 0 | 0.73, 0 | 0.76, 0 | 10, 0 | `comparator` |
 
-At ss_cold the input common mode was also run at 0.8 and 1.0 V, at -0.5 and +0.5 FS: the DC code
-error stayed within ±0.037 %FS (`mod_dc`, row `dc_error_input_cm`).
+At ss_cold and ff_hot the DC code was also run at both ends of the input common-mode range (0.8 and
+1.0 V) at -0.5 and +0.5 FS: the error stayed within +0.049 %FS and the summing node above -0.10 V.
+
+Mismatch, 30 fixed-seed samples at tt (5 for the whole modulator):
+
+| Figure | Mean | Sigma | Mean ± 3 sigma | Limit | Bench |
+|---|---|---|---|---|---|
+| OTA1 input offset in its integrator hold (mV) | +0.03 | 1.66 | -4.9 to +5.0 | ±2.5, missed | `ota_offset` |
+| Comparator offset (mV) | | | -23.1 to +21.7 | ±30 | `comparator_offset` |
+| DC code error at 0 FS, five samples (%FS) | | | -0.29 to +0.33 (range) | ±0.5 each | `mod_dc` |
+
+## Drawn cells
+
+| Cell | Size | Area | DRC (KLayout, Magic) | LVS | Extracted wiring |
+|---|---|---|---|---|---|
+| `jurma_ota` | 155.8 x 72.8 um | 11,343 um2 | 0, 0 | match, 42 devices | 1,194 fF |
+| `jurma_sc1` | 130.6 x 116.3 um | 15,180 um2 | 0, 0 | match, 32 devices | 643 fF |
+
+Sizes and wiring capacitance are from `signoff/first_integrator.toml`. About 10 fF of the extracted
+capacitance of each MIM unit lies between its own plates, 5% on Cs1 and Ci1 alike, so the 2:1 ratio
+holds.
 
 ## Blocks
 
@@ -46,9 +77,9 @@ error stayed within ±0.037 %FS (`mod_dc`, row `dc_error_input_cm`).
 | `jurma_ota` | folded cascode, lvt PMOS input pair in its own well, SC-CMFB, CMC pin | OTA1 115 uA (tail 50 uA), OTA2 80 uA (tail 35 uA) |
 | `jurma_sc1` | Cs1, Ci1, DAC1, bottom-plate sampling, lvt transmission gates, NMOS top-plate switches | |
 | `jurma_sc2` | Cs2v 400 fF, Cs2y and Cs2d 200 fF, Ci2 800 fF (a2 = 0.25) | |
-| `jurma_comparator` | StrongARM latch, lvt input pair of 1.5/0.5 um, NAND SR latch | 0.35 uA each |
-| `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI buffer | 40 uA with the sinks |
-| `jurma_phases` | early phases gated on the other late phase, RC delay lines of res_high_po and MIM | 7.4 uA |
+| `jurma_comparator` | StrongARM latch, lvt input pair of 3/0.5 um, NAND SR latch | 0.35 uA each |
+| `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI divider (2/9 VDDA) and buffer | 40 uA with the sinks |
+| `jurma_phases` | early phases gated on the other late phase through 2 um long inverters, RC delay lines of res_high_po and MIM | 7.6 uA |
 | `jurma_nand2`, `jurma_inv` | DAC select gates | |
 
 The OTA makes its own cascode biases from its reference current, so OTA2 at 0.7 of the current
@@ -57,7 +88,12 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 
 ## Limitations
 
-- The reference current of the constant-gm bias runs from 7.0 uA at ss_cold to 13.9 uA at ff_hot,
-  and the OTA tails follow it. The OTA1 gain at ff_hot has the smallest margin of the OTA rows.
-- Analog power at ff_hot and 1.9 V is 643 uW. The power limit applies at 1.8 V and 27 C only.
-- Noise, offset, the model's SNDR and the trim procedure are not measured yet.
+- OTA1's input offset is -4.9 to +5.0 mV at mean ± 3 sigma over 30 samples, against a 2.5 mV budget,
+  because the lvt input pair matches about half as well as a standard pfet per area.
+- At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing outside the locked corners, OTA1's
+  gain is 58.5 dB (recorded run `doc/runs/crossed_ota_ac.txt`).
+- The reference current of the constant-gm bias runs from 7.2 uA at ss_cold to 14.3 uA at ff_hot,
+  and the OTA tails follow it.
+- Analog power at ff_hot and 1.9 V is 662 uW. The power limit applies at 1.8 V and 27 C only.
+- OTA1's sampled thermal noise is 23.1 uV at tt against the 16 uV budgeted (`.noise` estimate,
+  schematic). The model's SNDR and the trim procedure are not measured yet.

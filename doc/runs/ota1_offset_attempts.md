@@ -19,3 +19,8 @@ The budget is 3 sigma at most 2.5 mV (row `ota1_offset`, 30 fixed-seed samples a
 
 - Chopping OTA1 at fs/2, which also takes the sinks' flicker out of the band.
 - Subtracting the offset that the trim procedure's first capture measures.
+
+## The CI run of the same design
+
+With the merged extraction (one draw per device written with m and mult, in place of one a finger)
+the clean-clone CI run gave a mean of +0.03 mV, sigma 1.66 mV and -4.9 to +5.0 mV, also missed.
