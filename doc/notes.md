@@ -180,3 +180,12 @@ Failures met while building the first cut, each with its cause and fix.
 - **0 FS cannot be fitted.** Stage 1 idles at fs/2 there, so v1 and y1 are collinear. The fit refuses
   with a message and the mod_dc rows on the fit read the -0.5 and +0.5 FS runs.
 
+
+## Run time
+
+- **mod_dc at ff_cold about 1.8 times slower (open).** At ff_cold ngspice's Newton solve fails on
+  about four time steps a clock, at the comparators' decide and reset edges and at the P2D edges,
+  where a step grown to 0.1 to 0.7 ns runs into an edge that finishes in 10 to 50 ps on nets of 1 to
+  2 fF. Each failure costs at least 100 iterations of the whole modulator. No other corner has any.
+  Raising four comparator output-stage wire loads to 4 fF gained only 5% at ff_cold and cost 3% at
+  tt, so it was not taken. The figures are in doc/runs/mod_dc_times.txt.
