@@ -19,26 +19,26 @@ XMO1 IB1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.4 l=4 m=10 mult=10 ad=0.696 a
 XMO2 IB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.4 l=4 m=7 mult=7 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gm/ID 15 at L 4, 7 uA in seven units
 
 * VCMI DIVIDER
-* VCMI is 2/9 of VDDA, 0.4 V at 1.8 V. It moves 22 mV over the supply range but not with process or
-* temperature. At 0.2 V the lvt pair of OTA1 left saturation at ff_hot with a 1.0 V input common mode.
-XRD1 VDDA DIV1 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm unit, 1 uA through the string
+* VCMI is 2/8 of VDDA, 0.45 V at 1.8 V. It moves by 25 mV either way over the supply range but
+* not with process or temperature. It was raised to keep OTA1's lvt pair saturated with a 1.0 V
+* input common mode, from 0.2 to 0.4 V for ff_hot and to 0.45 V for fs, 85 C, 1.7 V.
+XRD1 VDDA DIV1 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm unit, 1.1 uA through the string
 XRD2 DIV1 DIV2 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
 XRD3 DIV2 DIV3 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
 XRD4 DIV3 DIV4 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
 XRD5 DIV4 DIV5 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
-XRD6 DIV5 DIV6 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
-XRD7 DIV6 TAP VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
-XRD8 TAP DIV8 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
-XRD9 DIV8 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ two units of nine, 0.4 V at 1.8 V
+XRD6 DIV5 TAP VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
+XRD7 TAP DIV7 VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ unit
+XRD8 DIV7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=200 $ two units of eight, 0.45 V at 1.8 V
 
 * VCMI BUFFER
 * The follower senses its output through VCMIS, which the level above ties to VCMI at the load. The
 * separate pin lets a bench break the loop there.
-* The input pair is lvt because its gates sit at 0.4 V and a standard pfet leaves the tail no room at ss, -40 C.
+* The input pair is lvt because its gates sit at 0.45 V and a standard pfet leaves the tail no room at ss, -40 C.
 XMT TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13 at L 1, 2 uA from VBP
 XMA1 MIRROR TAP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 11 at L 4, 1 uA, long for gain
 XMA2 VCMI VCMIS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMA1
-XMA3 MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22 at L 4, keeps MIRROR near the 0.4 V output
+XMA3 MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22 at L 4, keeps MIRROR near the 0.45 V output
 XMA4 VCMI MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMA3, sinks up to 2 uA
 
 * VCMI DECOUPLING

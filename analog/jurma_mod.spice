@@ -6,7 +6,9 @@ XBIAS IB1 IB2 VCMI VCMI VDDA VSSA jurma_bias
 
 * STAGE 1
 XSC1 INP INN VREFP VREFN VCMI Y1 Y1B A1P A1N V1P V1N P1 P1D P1DB P2 P2D P2DB VDDA VSSA jurma_sc1
-XOTA1 A1P A1N V1P V1N CMC1 VCM IB1 P1 P1B P2 P2B VDDA VSSA jurma_ota
+XCH1 A1P A1N G1P G1N O1P O1N V1P V1N CHI CHBI CH CHN CHB CHBN VDDA VSSA jurma_chop
+XCK P1B P1 CHI CHBI CH CHN CHB CHBN VDDA VSSA jurma_chopclk
+XOTA1 G1P G1N O1P O1N CMC1 VCM IB1 P1 P1B P2 P2B VDDA VSSA jurma_ota
 XCMP1 V1P V1N P1 Y1 Y1B VDDA VSSA jurma_comparator
 
 * STAGE 2
@@ -29,6 +31,16 @@ CWIB2 IB2 VSSA 20f
 CWVCMI VCMI VSSA 20f
 CWA1P A1P VSSA 20f
 CWA1N A1N VSSA 20f
+CWG1P G1P VSSA 20f
+CWG1N G1N VSSA 20f
+CWO1P O1P VSSA 20f
+CWO1N O1N VSSA 20f
+CWCHI CHI VSSA 20f
+CWCHBI CHBI VSSA 20f
+CWCH CH VSSA 20f
+CWCHB CHB VSSA 20f
+CWCHN CHN VSSA 20f
+CWCHBN CHBN VSSA 20f
 CWV1P V1P VSSA 20f
 CWV1N V1N VSSA 20f
 CWY1 Y1 VSSA 20f

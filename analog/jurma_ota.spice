@@ -12,7 +12,7 @@ XMP6 SN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.05 l=2 m=30 mult=30 ad=0.304
 * INPUT PAIR
 * The n-well of each device is tied to the common source.
 * Each side is 16 fingers of 5 um, drawn interdigitated with the other side.
-XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13 at L 1, 25 uA, 330 uS; lvt because a standard pair would leave the tail about 60 mV over saturation at ss cold, this one 560 mV
+XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13 at L 1, 25 uA, 330 uS; lvt because a standard pair would leave the tail no room at ss cold, where this one keeps 300 mV at INCM 0.8 V
 XMP2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMP1
 
 * FOLDING SINKS

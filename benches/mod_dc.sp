@@ -2,11 +2,11 @@ JURMA modulator, windowed DC code at one input level
 .include analog/jurma_mod.spice
 
 * TIMING
-* 3 MHz: the clocks start after the 1 us supply ramp, the bias gets 45 clocks (15 us),
+* 3 MHz: the clocks start after the 1 us supply ramp, the bias gets 20 clocks (6.7 us),
 * then 32 settling clocks and the 255-clock triangular window
 .param period = 333.333n
 .param start = 1u
-.param clocks = 336
+.param clocks = 311
 .param level = 0
 .param incm = 0.9
 .csparam period = {period}
@@ -58,9 +58,9 @@ let stop = start + clocks * period
 tran $&step $&stop 0 $&largest
 
 * WINDOW
-* clock n starts at start + n * period; settling clocks 45 to 76, window 77 to 331
-let window_start = start + 77 * period
-let window_stop = start + 332 * period
+* clock n starts at start + n * period; settling clocks 20 to 51, window 52 to 306
+let window_start = start + 52 * period
+let window_stop = start + 307 * period
 let delivered = -v(vdda) * i(Vdd) - v(vrefp) * i(Vrp) - v(vrefn) * i(Vrn) - v(vcm) * i(Vcm)
 meas tran power_mean avg delivered from=$&window_start to=$&window_stop
 let power_uw = power_mean * 1e6

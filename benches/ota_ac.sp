@@ -49,6 +49,21 @@ Rclk clk_src clk 100
 Vy y 0 {vdd}
 Vyb yb 0 0
 
+* CHOPPER
+* OTA1 is measured through its chopper, held in one state.
+Vchi chi_src 0 {vdd}
+Vchbi chbi_src 0 0
+Vch ch_src 0 {vdd}
+Vchn chn_src 0 0
+Vchb chb_src 0 0
+Vchbn chbn_src 0 {vdd}
+Rchi chi_src chi 100
+Rchbi chbi_src chbi 100
+Rch ch_src ch 100
+Rchn chn_src chn 100
+Rchb chb_src chb 100
+Rchbn chbn_src chbn 100
+
 * BIAS
 * One bias block for each phase's pair of OTAs, with a meter in every reference line. The first
 * block's VCMI serves every setup.
@@ -72,11 +87,12 @@ Vb2s b2s r2s 0
 
 * STAGE 1, INTEGRATION
 XSC1I inp inn vrefp vrefn vcmi y yb s1ip s1in o1ip o1in p1i p1i p1bi p2i p2i p2bi vdda 0 jurma_sc1
-XOTA1I g1ip g1in o1ip o1in c1i vcm b1i p1i p1bi p2i p2bi vdda 0 jurma_ota
+XCH1I s1ip s1in k1ip k1in q1ip q1in o1ip o1in chi chbi ch chn chb chbn vdda 0 jurma_chop
+XOTA1I g1ip g1in q1ip q1in c1i vcm b1i p1i p1bi p2i p2bi vdda 0 jurma_ota
 XCMP1I o1ip o1in clk q1i q1bi vdda 0 jurma_comparator
 XLD1I o1ip o1in vrefp vrefn vcm vcmi y yb y yb vcmi vcmi vcm vcm p1i p1i p1bi p2i p2i p2bi vdda 0 jurma_sc2
-Vt1ip g1ip s1ip dc 0 ac {dmv}
-Vt1in g1in s1in dc 0 ac {dmv} 180
+Vt1ip g1ip k1ip dc 0 ac {dmv}
+Vt1in g1in k1in dc 0 ac {dmv} 180
 It1ip 0 g1ip dc 0 ac {dmi}
 It1in 0 g1in dc 0 ac {dmi} 180
 Ic1i 0 c1i dc 0 ac {cmc}
@@ -85,11 +101,12 @@ Io1in 0 o1in dc 0 ac {cmo}
 
 * STAGE 1, SAMPLING
 XSC1S inp inn vrefp vrefn vcmi y yb s1sp s1sn o1sp o1sn p1s p1s p1bs p2s p2s p2bs vdda 0 jurma_sc1
-XOTA1S g1sp g1sn o1sp o1sn c1s vcm b1s p1s p1bs p2s p2bs vdda 0 jurma_ota
+XCH1S s1sp s1sn k1sp k1sn q1sp q1sn o1sp o1sn chi chbi ch chn chb chbn vdda 0 jurma_chop
+XOTA1S g1sp g1sn q1sp q1sn c1s vcm b1s p1s p1bs p2s p2bs vdda 0 jurma_ota
 XCMP1S o1sp o1sn clk q1s q1bs vdda 0 jurma_comparator
 XLD1S o1sp o1sn vrefp vrefn vcm vcmi y yb y yb vcmi vcmi vcm vcm p1s p1s p1bs p2s p2s p2bs vdda 0 jurma_sc2
-Vt1sp g1sp s1sp dc 0 ac {dmv}
-Vt1sn g1sn s1sn dc 0 ac {dmv} 180
+Vt1sp g1sp k1sp dc 0 ac {dmv}
+Vt1sn g1sn k1sn dc 0 ac {dmv} 180
 It1sp 0 g1sp dc 0 ac {dmi}
 It1sn 0 g1sn dc 0 ac {dmi} 180
 Ic1s 0 c1s dc 0 ac {cmc}
@@ -129,6 +146,20 @@ C1sp s1sp 0 20f
 C1sn s1sn 0 20f
 C1sop o1sp 0 20f
 C1son o1sn 0 20f
+C1ikp k1ip 0 20f
+C1ikn k1in 0 20f
+C1iqp q1ip 0 20f
+C1iqn q1in 0 20f
+C1skp k1sp 0 20f
+C1skn k1sn 0 20f
+C1sqp q1sp 0 20f
+C1sqn q1sn 0 20f
+C1chi chi 0 20f
+C1chbi chbi 0 20f
+C1ch ch 0 20f
+C1chb chb 0 20f
+C1chn chn 0 20f
+C1chbn chbn 0 20f
 C2ip s2ip 0 20f
 C2in s2in 0 20f
 C2op o2ip 0 20f
@@ -174,8 +205,8 @@ XMP3 cop cbpc csp cvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.
 XMP4 con cbpc csn cvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends replica
 
-XREP1I vdda b1i g1ip g1in xota1i.tail xota1i.fp xota1i.fn xota1i.sp xota1i.sn o1ip o1in xota1i.vbn xota1i.vbnc xota1i.vbpc c1i replica
-XREP1S vdda b1s g1sp g1sn xota1s.tail xota1s.fp xota1s.fn xota1s.sp xota1s.sn o1sp o1sn xota1s.vbn xota1s.vbnc xota1s.vbpc c1s replica
+XREP1I vdda b1i g1ip g1in xota1i.tail xota1i.fp xota1i.fn xota1i.sp xota1i.sn q1ip q1in xota1i.vbn xota1i.vbnc xota1i.vbpc c1i replica
+XREP1S vdda b1s g1sp g1sn xota1s.tail xota1s.fp xota1s.fn xota1s.sp xota1s.sn q1sp q1sn xota1s.vbn xota1s.vbnc xota1s.vbpc c1s replica
 XREP2I vdda b2i g2ip g2in xota2i.tail xota2i.fp xota2i.fn xota2i.sp xota2i.sn o2ip o2in xota2i.vbn xota2i.vbnc xota2i.vbpc c2i replica
 XREP2S vdda b2s g2sp g2sn xota2s.tail xota2s.fp xota2s.fn xota2s.sp xota2s.sn o2sp o2sn xota2s.vbn xota2s.vbnc xota2s.vbpc c2s replica
 
@@ -245,10 +276,12 @@ Rc2s hc2s c2s 1T
 * answer and more Newton iterations than the default, or they fall into gmin stepping for minutes.
 .option itl1=1000
 .nodeset v(o1ip)=0.9 v(o1in)=0.9 v(o1sp)=0.9 v(o1sn)=0.9 v(o2ip)=0.9 v(o2in)=0.9 v(o2sp)=0.9 v(o2sn)=0.9
-.nodeset v(g1ip)={1.3 - incm} v(g1in)={1.3 - incm} v(g1sp)={1.3 - incm} v(g1sn)={1.3 - incm}
-.nodeset v(g2ip)=0.4 v(g2in)=0.4 v(g2sp)=0.4 v(g2sn)=0.4
+.nodeset v(q1ip)=0.9 v(q1in)=0.9 v(q1sp)=0.9 v(q1sn)=0.9
+.nodeset v(k1ip)={1.35 - incm} v(k1in)={1.35 - incm} v(k1sp)={1.35 - incm} v(k1sn)={1.35 - incm}
+.nodeset v(g1ip)={1.35 - incm} v(g1in)={1.35 - incm} v(g1sp)={1.35 - incm} v(g1sn)={1.35 - incm}
+.nodeset v(g2ip)=0.45 v(g2in)=0.45 v(g2sp)=0.45 v(g2sn)=0.45
 .nodeset v(hd1i)=0 v(hd1s)=0 v(hd2i)=0 v(hd2s)=0
-.nodeset v(hi1i)={1.3 - incm} v(hi1s)={1.3 - incm} v(hi2i)=0.4 v(hi2s)=0.4
+.nodeset v(hi1i)={1.35 - incm} v(hi1s)={1.35 - incm} v(hi2i)=0.45 v(hi2s)=0.45
 
 .control
 set num_threads=1

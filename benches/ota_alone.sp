@@ -30,9 +30,9 @@ Clp outp 0 1p
 Cln outn 0 1p
 
 * INPUTS
-* The input common mode is VCMI, 0.4 V. A DC servo holds the output difference at zero through the
+* The input common mode is VCMI, 0.45 V. A DC servo holds the output difference at zero through the
 * input difference, and another holds CMC where the clocked CMFB settles. Both are open in AC.
-.param vcmi = 0.4
+.param vcmi = 0.45
 .subckt servo e h
 R e f 1
 C f 0 1e9

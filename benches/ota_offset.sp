@@ -1,171 +1,172 @@
-JURMA OTA1 input offset in the integration phase of the first integrator
+JURMA OTA1 input offset as the chopped first integrator integrates it
+
+* TIMING
+* 3 MHz after the 1 us supply ramp. Clocks 0 to 19 settle the bias and both common modes, and the
+* drift of V1 over clocks 20 to 28, a whole number of chopper periods, gives the offset.
+.param period = 333.333n
+.param start = 1u
+.param first = 20
+.param clocks = 8
+.param incm = 0.9
+.csparam period = {period}
+.csparam start = {start}
+.csparam first = {first}
+.csparam clocks = {clocks}
+.csparam incm = {incm}
+.csparam supply = {vdd}
 
 * SUPPLY AND REFERENCES
-Vdd vdda 0 {vdd}
-Vrp vrp_src 0 1.3
+* Both references sit at VCM, so the DAC adds no charge and only the offset moves V1.
+Vdd vdd_src 0 pwl(0 0 {start} {vdd})
+Rdd vdd_src vdda 0.1
+Vrp vrp_src 0 pwl(0 0 {start} 0.9)
 Rrp vrp_src vrefp 100
 Crp vrefp 0 10p
-Vrn vrn_src 0 0.5
+Vrn vrn_src 0 pwl(0 0 {start} 0.9)
 Rrn vrn_src vrefn 100
 Crn vrefn 0 10p
-Vcm vcm_src 0 0.9
+Vcm vcm_src 0 pwl(0 0 {start} 0.9)
 Rcm vcm_src vcm 100
 Ccm vcm 0 10p
 
 * CTIA MODEL
-.param incm = 0.9
-.csparam incm = {incm}
-Vip vip_src 0 {incm}
+* input shorted at incm
+Vip vip_src 0 pwl(0 0 {start} {incm})
 Rip vip_src inp 5k
 Cip inp 0 2p
-Vin vin_src 0 {incm}
+Vin vin_src 0 pwl(0 0 {start} {incm})
 Rin vin_src inn 5k
 Cin inn 0 2p
 
-* HELD PHASES
-* PHI2 high, PHI1 low, and the comparator clock low to keep the latch out of the operating point
-Vp1 p1_src 0 0
-Vp1b p1b_src 0 {vdd}
-Vp2 p2_src 0 {vdd}
-Vp2b p2b_src 0 0
-Rp1 p1_src p1 100
-Rp1b p1b_src p1b 100
-Rp2 p2_src p2 100
-Rp2b p2b_src p2b 100
-Vclk clk_src 0 0
-Rclk clk_src clk 100
-Vy y 0 {vdd}
-Vyb yb 0 0
+* CLOCKS
+Vph1 ph1_src 0 pulse(0 {vdd} {start} 1n 1n 160n {period})
+Rph1 ph1_src phi1 100
+Vph2 ph2_src 0 pulse(0 {vdd} {start + 166n} 1n 1n 161n {period})
+Rph2 ph2_src phi2 100
+Vy1 y1_src 0 pwl(0 0 {start} {vdd})
+Ry1 y1_src y1 100
+Vy1b y1b y1b_gnd 0
+Ry1b y1b_gnd 0 100
 
-* BIAS
-XBIAS r1 r2 vcmi vcmi vdda 0 jurma_bias
-Vb1 b1 r1 0
-Vb2 b2 r2 0
+* CLOCKS AND BIAS
+XPH phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 jurma_phases
+XBIAS ib1 ib2 vcmi vcmi vdda 0 jurma_bias
+XCK p1b p1 chi chbi ch chn chb chbn vdda 0 jurma_chopclk
 
-* FIRST INTEGRATOR AND ITS LOAD
-XSC1 inp inn vrefp vrefn vcmi y yb a1p a1n o1p o1n p1 p1 p1b p2 p2 p2b vdda 0 jurma_sc1
-XOTA1 a1p a1n o1p o1n c1 vcm b1 p1 p1b p2 p2b vdda 0 jurma_ota
-XCMP1 o1p o1n clk q1 q1b vdda 0 jurma_comparator
-XLD o1p o1n vrefp vrefn vcm vcmi y yb y yb vcmi vcmi vcm vcm p1 p1 p1b p2 p2 p2b vdda 0 jurma_sc2
-C1ap a1p 0 20f
-C1an a1n 0 20f
-C1op o1p 0 20f
-C1on o1n 0 20f
+* STAGE 1
+XSC1 inp inn vrefp vrefn vcmi y1 y1b a1p a1n v1p v1n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc1
+XCH1 a1p a1n g1p g1n o1p o1n v1p v1n chi chbi ch chn chb chbn vdda 0 jurma_chop
+XOTA1 g1p g1n o1p o1n cmc1 vcm ib1 p1 p1b p2 p2b vdda 0 jurma_ota
+XCMP1 v1p v1n p1 q1 q1b vdda 0 jurma_comparator
 
-* SATURATION REPLICAS
-* The extracted OTA has renumbered devices, so its operating point is read from one finger of each
-* signal device group, rebuilt here on buffered copies of the OTA's own node voltages. A replica
-* draws its own mismatch, so its margins are good to a few millivolts. Its inner nodes carry an r
-* because ngspice ignores case and would join fp to the FP port.
-.subckt replica VDDA IBIAS INP INN TAIL FP FN SP SN OUTP OUTN VBN VBNC VBPC CMC
-EVD rvd 0 VDDA 0 1
-EIB rib 0 IBIAS 0 1
-EIP rip 0 INP 0 1
-EIN rin 0 INN 0 1
-ET rt 0 TAIL 0 1
-EFP rfp 0 FP 0 1
-EFN rfn 0 FN 0 1
-ESP rsp 0 SP 0 1
-ESN rsn 0 SN 0 1
-EOP rop 0 OUTP 0 1
-EON ron 0 OUTN 0 1
-EBN rbn 0 VBN 0 1
-EBNC rbnc 0 VBNC 0 1
-EBPC rbpc 0 VBPC 0 1
-ECMC rcmc 0 CMC 0 1
-XMPT rt rib rvd rvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XMP5 rsp rib rvd rvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XMP6 rsn rib rvd rvd sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XMP1 rfn rip rt rt sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2 rfp rin rt rt sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN1 rfp rbn 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN2 rfn rbn 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN1C rfp rcmc 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN2C rfn rcmc 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN3 rop rbnc rfp 0 sky130_fd_pr__nfet_01v8 w=0.95 l=1.5 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XMN4 ron rbnc rfn 0 sky130_fd_pr__nfet_01v8 w=0.95 l=1.5 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XMP3 rop rbpc rsp rvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4 ron rbpc rsn rvd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-.ends replica
+* STAGE 2 AS THE LOAD
+XSC2 v1p v1n vrefp vrefn vcm vcmi y1 y1b y2 y2b a2p a2n v2p v2n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc2
+XOTA2 a2p a2n v2p v2n cmc2 vcm ib2 p1 p1b p2 p2b vdda 0 jurma_ota
+XCMP2 v2p v2n p1 y2 y2b vdda 0 jurma_comparator
 
-XREP vdda b1 a1p a1n xota1.tail xota1.fp xota1.fn xota1.sp xota1.sn o1p o1n xota1.vbn xota1.vbnc xota1.vbpc c1 replica
+* TOP-LEVEL WIRES
+Cwp1 p1 0 20f
+Cwp1b p1b 0 20f
+Cwp1d p1d 0 20f
+Cwp1db p1db 0 20f
+Cwp2 p2 0 20f
+Cwp2b p2b 0 20f
+Cwp2d p2d 0 20f
+Cwp2db p2db 0 20f
+Cwib1 ib1 0 20f
+Cwib2 ib2 0 20f
+Cwvcmi vcmi 0 20f
+Cwa1p a1p 0 20f
+Cwa1n a1n 0 20f
+Cwg1p g1p 0 20f
+Cwg1n g1n 0 20f
+Cwo1p o1p 0 20f
+Cwo1n o1n 0 20f
+Cwchi chi 0 20f
+Cwchbi chbi 0 20f
+Cwch ch 0 20f
+Cwchb chb 0 20f
+Cwchn chn 0 20f
+Cwchbn chbn 0 20f
+Cwv1p v1p 0 20f
+Cwv1n v1n 0 20f
+Cwq1 q1 0 20f
+Cwq1b q1b 0 20f
+Cwa2p a2p 0 20f
+Cwa2n a2n 0 20f
+Cwv2p v2p 0 20f
+Cwv2n v2n 0 20f
+Cwy2 y2 0 20f
+Cwy2b y2b 0 20f
 
-* HOLDING SOURCES
-* With the clocks stopped, CMC and the summing nodes have no DC path. DC servos hold the summing-node
-* common mode at VCMI + 0.9 V - incm, drive the output difference to zero and set CMC where the
-* switched capacitor would settle (CMC - VBN = output CM - VCM), each through 1 TOhm.
-* The offset is read as the summing-node difference that the servo sets. Dividing the output by
-* the DC gain instead would need a second analysis and would lean on the gain of the extracted OTA.
-.subckt servo e h
-R e f 1
-C f 0 1e9
-E h 0 f 0 1e4
-.ends servo
-
-Eicm eicm 0 value={v(vcmi) + 0.9 - incm - (v(a1p) + v(a1n)) / 2}
-Edif edif 0 value={v(o1n) - v(o1p)}
-Ecmc ecmc 0 value={(v(o1p) + v(o1n)) / 2 - v(vcm) + v(xota1.vbn) - v(c1)}
-XSICM eicm hicm servo
-XSDIF edif hdif servo
-XSCMC ecmc hcmc servo
-Eap hap 0 value={v(hicm) + v(hdif)}
-Ean han 0 value={v(hicm) - v(hdif)}
-Rap hap a1p 1T
-Ran han a1n 1T
-Rcmc hcmc c1 1T
+.option klu
 
 .control
 set num_threads=1
-save v(vcm) v(vcmi) i(vb1) v(a1p) v(a1n) v(o1p) v(o1n) v(c1) v(xota1.vbn)
+save v(v1p) v(v1n) v(a1p) v(a1n) v(vcmi) v(vcm) v(ch)
+let last = first + clocks
+let stop = start + (last + 1) * period
+let step = period / 16
+let largest = period / 8
+tran $&step $&stop 0 $&largest
 
-* OPERATING POINT
-op
+* V1 AT THE END OF PHI2
+let t_first = start + first * period + 320n
+let t_last = start + last * period + 320n
+let v1 = v(v1p) - v(v1n)
+let icm = (v(a1p) + v(a1n)) / 2 - v(vcmi) - 0.9 + incm
+let ocm = (v(v1p) + v(v1n)) / 2 - v(vcm)
+let v1_first = 1e3
+let v1_last = 1e3
+let icm_first = 1e3
+let icm_last = 1e3
+let ocm_last = 1e3
+meas tran v1_first find v1 at=$&t_first
+meas tran v1_last find v1 at=$&t_last
+meas tran icm_first find icm at=$&t_first
+meas tran icm_last find icm at=$&t_last
+meas tran ocm_last find ocm at=$&t_last
 
 * CHECKS
-* The output common mode settles where CMC - VBN = output CM - VCM, and mismatch between the sinks
-* and their reference moves it by up to about 18 mV in 30 samples. Its window is therefore 50 mV,
-* and the servo's own balance is checked separately.
-let ocm_err_mv = 1e3 * abs((v(o1p) + v(o1n)) / 2 - v(vcm))
-let cmfb_err_mv = 1e3 * abs((v(o1p) + v(o1n)) / 2 - v(vcm) + v(xota1.vbn) - v(c1))
-let icm_err_mv = 1e3 * abs((v(a1p) + v(a1n)) / 2 - v(vcmi) - 0.9 + incm)
-let odiff_mv = 1e3 * abs(v(o1p) - v(o1n))
-let iref_ua = 1e6 * abs(i(vb1))
-let sat_margin = 1
-foreach d xmpt xmp5 xmp6
-  let margin = abs(@m.xrep.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
-  if margin < sat_margin
-    let sat_margin = margin
-  end
+* V1 must start near zero, away from the OTA's swing limits, with both common modes settled.
+let v1_start_mv = 1e3 * v1_first
+let icm_err_mv = 1e3 * abs(icm_first)
+if abs(icm_last) > abs(icm_first)
+  let icm_err_mv = 1e3 * abs(icm_last)
 end
-foreach d xmp1 xmp2 xmp3 xmp4
-  let margin = abs(@m.xrep.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < sat_margin
-    let sat_margin = margin
-  end
-end
-foreach d xmn1 xmn2 xmn1c xmn2c xmn3 xmn4
-  let margin = abs(@m.xrep.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < sat_margin
-    let sat_margin = margin
-  end
-end
-let sat_margin_mv = 1e3 * sat_margin
-let tail_margin_mv = 1e3 * (abs(@m.xrep.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
-print ocm_err_mv cmfb_err_mv icm_err_mv odiff_mv iref_ua sat_margin_mv tail_margin_mv
+let ocm_err_mv = 1e3 * abs(ocm_last)
+print v1_start_mv icm_err_mv ocm_err_mv
 let op_ok = 1
-if ocm_err_mv > 50 | cmfb_err_mv > 1 | icm_err_mv > 20 | odiff_mv > 0.1 | iref_ua < 5 | sat_margin_mv < 0 | tail_margin_mv < 50
+if abs(v1_start_mv) > 300 | icm_err_mv > 20 | ocm_err_mv > 50
   let op_ok = 0
 end
 print op_ok
 
+* CHOPPER
+* CH read at the end of every PHI2 in the window must change state every clock.
+let half = supply / 2
+let toggles = 0
+let clock = first
+let t_clock = start + clock * period + 320n
+meas tran ch_before find v(ch) at=$&t_clock
+while clock < last
+  let clock = clock + 1
+  let t_clock = start + clock * period + 320n
+  meas tran ch_now find v(ch) at=$&t_clock
+  if (ch_now - half) * (ch_before - half) < 0
+    let toggles = toggles + 1
+  end
+  let ch_before = ch_now
+end
+print toggles
+
 * OFFSET
-* The input difference (INP - INN of the OTA) that nulls the output difference
+* The input difference that would give the same drift, with a1 = Cs1 / Ci1 = 0.5
 if op_ok > 0.5
-  let offset_mv = 1e3 * (v(a1p) - v(a1n))
+  let offset_mv = 1e3 * (v1_last - v1_first) / (0.5 * clocks)
   print offset_mv
 else
-  echo ota_offset: an operating-point check failed, no offset printed
+  echo ota_offset: a settling check failed, no offset printed
 end
 .endc
-
 .end

@@ -70,7 +70,7 @@ save v(vdda) v(vcmi1) v(vcmi2) v(vcmis1) v(vcmis2) i(vt1) i(vt2) i(v.x1.vib1) i(
 * OPERATING POINT
 * The probe sources are 0 V at DC, so the follower's loop is closed here.
 op
-let target = 2 / 9 * v(vdda)
+let target = 2 / 8 * v(vdda)
 let vcmi_err = abs(v(vcmi1) - target)
 if abs(v(vcmi2) - target) > vcmi_err
   let vcmi_err = abs(v(vcmi2) - target)

@@ -61,9 +61,9 @@ test or run that covers it. Findings whose test belongs to a later part of the w
        falls where UGB has the least room.
      - costs margin
      - VCMI = 0.2 V and the input pair's well tied to its source. Once the pair was lvt (C1), VCMI was
-       raised to 0.4 V for the gain at ff_hot (L2).
+       raised to 0.4 V for the gain at ff_hot and then to 0.45 V for the gain at fs, 85 C, 1.7 V (L2).
      - ``ota_ac`` prints the tail's Vsd less its saturation voltage (at least 50 mV at ss_cold, where
-       it is 345 mV at INCM 0.8 V).
+       it is 300 mV at INCM 0.8 V).
    * - R7
      - nfet_01v8 has about five times the flicker noise of pfet_01v8 per area. Sinks of 6.5/1 um give
        about 61 uV in band against the 20 uV budgeted, and the total reaches 72 dB with no margin.
@@ -86,8 +86,10 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - The start-up row allows 10 us, which is 30 clocks. A bench that counts its settling clocks
        from 0 V sees a modulator that starts working at clock 40 to 44 and DC errors of 0.5 to 0.95%.
      - costs margin on dc_error
-     - ``mod_dc`` ramps the supply in 1 us and gives the bias 15 us with the clocks running before its
-       32 settling clocks. The bias start-up target is 3 us.
+     - ``mod_dc`` ramps the supply in 1 us and gives the bias 20 clocks (6.7 us) with the clocks
+       running before its 32 settling clocks. The bias start-up target is 3 us, and VCMI settles
+       within 2% in at most 6 us at every corner. With 15 us, tt and ff_cold gave the same DC
+       codes.
      - ``mod_dc`` prints the bias settling time and the first clock from which y1 toggles normally.
        The planted start-up fault fails ``bias_startup``.
    * - R10
@@ -152,12 +154,14 @@ Cases from the review of the first transistor cut
        check failed (60.7 dB at INCM 0.9 V).
      - costs margin on ota_gain
      - ``ota_ac`` takes ``incm``. VCMI was raised from 0.2 to 0.4 V (two units of nine in the
-       divider), which lifts both pairs' common source by 0.2 V. The tail keeps 345 mV over
-       saturation at ss_cold and INCM 0.8 V, and the summing node gains 0.2 V of room. The stated
-       input range of 0.8 to 1.0 V is kept.
+       divider), which lifts both pairs' common source by 0.2 V. The crossed corner fs, 85 C, 1.7 V
+       then gave 58.5 dB at INCM 1.0 V, and VCMI was raised again to 0.45 V (two units of eight). The
+       tail keeps 300 mV over saturation at ss_cold and INCM 0.8 V, and the summing node gains 0.25 V
+       of room. The stated input range of 0.8 to 1.0 V is kept.
      - Rows ``ota_gain_input_cm``, ``ota_ugb_input_cm``, ``ota_phase_margin_input_cm`` and
        ``cmfb_phase_margin_input_cm`` at INCM 0.8 and 1.0 V at every corner, ``dc_error_input_cm`` at
-       ss_cold and ff_hot, ``summing_node`` at every corner and ``summing_node_input_cm``.
+       ss_cold and ff_hot, ``summing_node`` at every corner and ``summing_node_input_cm``, and
+       ``crossed_ota_gain`` at fs, 85 C, 1.7 V and INCM 1.0 V (``signoff/crossed.toml``).
    * - L3
      - Cs1 and Ci1 were single squares whose 2:1 ratio rested on an assumed edge growth, the input
        pair was one 80 um finger a side, and the bias's K = 4 was a 96 um device against a 24 um one.
@@ -178,9 +182,11 @@ Cases from the review of the first transistor cut
      - No transistor run had mismatch, so the DC-error rows could not fail on offset.
      - costs yield on dc_error
      - Offset benches with fixed seeds. Matched devices are separate instances, and the extracted
-       cells carry one device a finger, each with its own draw.
-     - Rows ``ota1_offset`` and ``comparator_offset`` (30 samples, 3 sigma, tt) and
-       ``dc_error_mismatch`` (``mod_dc`` at 0 FS, 5 samples, tt).
+       cells carry one device a finger, each with its own draw. OTA1 missed its 2.5 mV budget with
+       an unchopped lvt pair and is now chopped at half the clock rate.
+     - Rows ``ota1_offset`` (the drift of the chopped first integrator) and ``comparator_offset``
+       (30 samples, 3 sigma, tt) and ``dc_error_mismatch`` (``mod_dc`` at 0 FS, 5 samples, tt).
+       The planted fault ``chopper_clock_stuck`` stops the chopper and must fail ``ota1_offset``.
    * - L6
      - The bottom-plate order, the non-overlap and the comparator's decisions fed no row.
      - costs margin

@@ -6,7 +6,7 @@ TRIM_BITS = 5
 TRIM_UNTRIMMED = 16
 GAIN_FRACTION_BITS = 10
 
-BIAS_CLOCKS = 45        # 15 us of bias settling at 3 MHz
+BIAS_CLOCKS = 20        # 6.7 us of bias settling at 3 MHz
 SETTLING_CLOCKS = 32
 BOXCAR = 128
 

@@ -22,7 +22,7 @@ are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from t
 | Clock | 3 MHz, two non-overlapping phases |
 | References | VREFP 1.3 V, VREFN 0.5 V, VCM 0.9 V |
 | Full scale | ±0.8 V differential |
-| Input common mode | 0.8 to 1.0 V, balanced drive (VCMI 0.4 V) |
+| Input common mode | 0.8 to 1.0 V, balanced drive (VCMI 0.45 V) |
 | Oversampling ratio | 64, band 23.4 kHz |
 
 ## Performance on transistors
@@ -78,12 +78,16 @@ holds.
 | `jurma_sc1` | Cs1, Ci1, DAC1, bottom-plate sampling, lvt transmission gates, NMOS top-plate switches | |
 | `jurma_sc2` | Cs2v 400 fF, Cs2y and Cs2d 200 fF, Ci2 800 fF (a2 = 0.25) | |
 | `jurma_comparator` | StrongARM latch, lvt input pair of 3/0.5 um, NAND SR latch | 0.35 uA each |
-| `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI divider (2/9 VDDA) and buffer | 40 uA with the sinks |
+| `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI divider (2/8 VDDA) and buffer | 40 uA with the sinks |
 | `jurma_phases` | early phases gated on the other late phase through 2 um long inverters, RC delay lines of res_high_po and MIM | 7.6 uA |
+| `jurma_chop` | OTA1's chopper: nfet switches at its inputs, lvt transmission gates at its outputs | |
+| `jurma_chopclk` | toggle flip-flop on P2 and the CH and CHB drivers | |
 | `jurma_nand2`, `jurma_inv` | DAC select gates | |
 
 The OTA makes its own cascode biases from its reference current, so OTA2 at 0.7 of the current
-keeps its own bias densities. The early phase of each clock waits until the other late phase has
+keeps its own bias densities. OTA1 is chopped: at every falling edge of P1 its inputs and outputs
+are swapped, so the integrator takes its offset with alternating sign and the offset leaves the
+band at half the clock rate. The early phase of each clock waits until the other late phase has
 fallen, which keeps the non-overlap at every corner whatever the spread of the delay lines.
 
 ## Limitations

@@ -122,6 +122,12 @@ Failures met while building the first cut, each with its cause and fix.
   VCMI was raised from 0.2 to 0.4 V (the divider tap at two units of nine), which lifts the pair's
   common source by 0.2 V. The worst gain is now 63.8 dB (ff_hot, 1.0 V) and the tail keeps 345 mV
   over saturation at ss_cold and 0.8 V. The stated 0.8 to 1.0 V range is kept.
+- **OTA1 gain of 58.5 dB at fs, 85 C, 1.7 V.** At this crossing of the locked corners, with a 1.0 V
+  input common mode, the summing nodes sat at 0.28 V and the least saturation margin of OTA1's signal
+  devices fell to 67 mV, so the pair's output resistance collapsed. VCMI is now 2/8 of VDDA (0.45 V
+  at 1.8 V), one divider unit fewer above the tap. The margin there is 112 mV and the gain 61.4 dB,
+  and the tail keeps 300 mV over saturation at ss_cold and 0.8 V. `vcmi_loop` checks VCMI against
+  2/8 of VDDA. The attempts are kept in doc/runs/crossed_ota_gain_attempts.md.
 
 ## Drawn first integrator
 
@@ -151,10 +157,27 @@ Failures met while building the first cut, each with its cause and fix.
 - **Comparator offset over budget.** 30 samples gave a mean of -1.1 mV and sigma 10.2 mV, so the
   3 sigma band reached -31.6 mV. The budget had taken the sigma of one device, not of the pair, and
   left out the latch. The pair is now 3/0.5 um a side (1.5 um2), which gave sigma 7.5 mV.
-- **OTA1 offset over budget (open).** 30 samples gave sigma 1.9 mV against the 0.83 mV that 3 sigma
+- **OTA1 offset over budget.** 30 samples gave sigma 1.9 mV against the 0.83 mV that 3 sigma
   of 2.5 mV allows. The lvt pair gives 1.8 mV of it, because pfet_01v8_lvt matches about half as
   well as pfet_01v8 per area. Area alone would need about 6.5 times the pair and would halve the
-  feedback factor. The attempts are kept in doc/runs/ota1_offset_attempts.md.
+  feedback factor. OTA1 is now chopped: `jurma_chop` swaps its inputs and outputs at every falling
+  edge of P1, from a toggle flip-flop in `jurma_chopclk`, so the integrator takes the offset with
+  alternating sign. 30 samples gave sigma 0.04 mV (doc/runs/ota1_offset_attempts.md). The chopper
+  costs OTA1's loop 12% of its unity-gain frequency (49.9 to 43.8 MHz at tt) and 1 to 2 degrees.
+- **A chopped offset read as exactly zero.** The first chopped `ota_offset` averaged the operating
+  points of the two chopper states. The switches carry no DC current, so the two offsets cancel
+  exactly and every sample printed 0, which signoff refused as a figure that mismatch does not move.
+  The bench is now a transient of the clocked first integrator, and the offset is read from the
+  drift of V1 over whole chopper periods, which takes in the switches' charge injection.
+- **Chopper made a gain error.** The first chopper toggled at the rising edge of P2, with CH and
+  CHB from one inverter each, and `mod_dc` at +0.5 FS read +0.43 to +0.83 %FS at ss_cold, ff_cold and
+  ff_hot, against 0.02 %FS before. The pair's gate capacitance (about 0.5 pF a side) was swapped
+  between the summing nodes just as Cs1 dumped its charge on them, and for a moment all four switches
+  of each side conducted. Non-overlapping phases alone made it worse (+0.53 to +1.20 %FS), because
+  the output swap then came first and kicked the summing nodes through Ci1 before the input swap.
+  The chopper now toggles at the falling edge of P1, when the summing nodes are quiet, and its input
+  switches open and close before its output switches. The same runs then gave +0.07 to +0.13 %FS.
+  What is left follows V1 / A at the swap, the pair's gate charge times the virtual-ground error.
 
 ## Phases and comparator
 
