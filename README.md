@@ -18,6 +18,7 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
                  ^       +------+   |   +--------+
                  +-- Y1 -| cmp  |---+        ^
                          +------+-- Y1 ------+
+ OTA1 sits inside jurma_chop, which swaps its inputs and outputs at every falling edge of P1
  PHI1, PHI2 --> jurma_phases --> early, late and inverted phases for every switch
  jurma_bias (beta multiplier, start-up) --> OTA reference currents, VCMI
  Y1, Y2 --> combiner, g = round(1024 (0.90 + 0.20 code/31)) / 1024 --> windowed DC code
@@ -27,49 +28,54 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
 
 The first integrator (`jurma_ota`, used by both stages, and `jurma_sc1`) is drawn by the scripts in
 `layout/`. It has no DRC error in the kit's KLayout deck or Magic's rules, and matches its schematic
-in LVS. Every transistor figure below comes from its capacitance-extracted netlist with the other
-blocks as schematics (junction areas and estimated wire loads). Each was taken from the one clean-clone
+in LVS. OTA1's chopper (`jurma_chop`, `jurma_chopclk`) is not drawn yet. Every transistor figure below
+comes from the capacitance-extracted netlists of the two drawn cells with the other blocks as
+schematics (junction areas and estimated wire loads). Each was taken from the one clean-clone
 `.ci/run` of this version, which ran `signoff run` on `signoff/jurma.toml`. Nothing is from the model
 yet.
 
 | Figure | tt | Worst over five corners | Limit | Bench |
 |---|---|---|---|---|
-| Windowed DC code error at -0.5, 0, +0.5 FS | 0.000, 0.000, 0.000 %FS | +0.049 %FS (ss_cold, INCM 0.8 V) | within ±0.5 %FS | `mod_dc` |
-| DC code error at 0 FS, five mismatch samples | -0.29 to +0.33 %FS | | within ±0.5 %FS | `mod_dc` |
-| Analog power (VDDA, references and VCM) | 446 uW | | at most 550 uW at tt | `mod_dc` |
-| Code of 1/c from both stage fits (c = 0.996 to 1.000) | 16 | 16 | 1 to 30 | `mod_dc`, `stage2` |
-| OTA DC gain into the integrator load, worst of two | 68.0 dB | 63.8 dB (ff_hot, INCM 1.0 V) | at least 60 dB | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two | 49.9 MHz | 40.6 MHz (ss_cold, INCM 0.8 V) | at least 25 MHz | `ota_ac` |
-| Differential phase margin, worst of four loads | 74.1 deg | 69.6 deg (ff_cold) | at least 60 deg | `ota_ac` |
+| Windowed DC code error at -0.5, 0, +0.5 FS | -0.110, +0.000, +0.134 %FS | -0.134 %FS (ff_cold, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
+| DC code error at 0 FS, five mismatch samples | -0.049 to +0.000 %FS | | within ±0.5 %FS | `mod_dc` |
+| Analog power (VDDA, references and VCM) | 447 uW | | at most 550 uW at tt | `mod_dc` |
+| Code of 1/c from both stage fits (c = 0.997 to 1.000) | 16 | 15 (stage 2 alone, ss_cold) | 1 to 30 | `mod_dc`, `stage2` |
+| OTA DC gain into the integrator load, worst of two | 68.0 dB | 65.2 dB (ff_hot, INCM 1.0 V) | at least 60 dB | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two | 43.8 MHz | 36.4 MHz (ss_cold, INCM 0.8 V) | at least 25 MHz | `ota_ac` |
+| Differential phase margin, worst of four loads | 74.1 deg | 69.7 deg (ff_cold) | at least 60 deg | `ota_ac` |
 | CMFB phase margin, worst of four loads | 70.2 deg | 68.8 deg (ss_hot) | at least 45 deg | `ota_ac` |
-| Lowest summing node | +0.07 V | -0.10 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
-| VCMI follower phase margin | 84.8 deg | 83.9 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
-| OTA1 offset, mean ± 3 sigma of 30 samples | -4.9 to +5.0 mV (missed) | | ±2.5 mV | `ota_offset` |
+| Lowest summing node | +0.14 V | -0.02 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
+| VCMI follower phase margin | 84.9 deg | 84.0 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
+| OTA1 offset through its chopper, mean ± 3 sigma of 30 samples | -0.09 to +0.14 mV | | ±2.5 mV | `ota_offset` |
 | Comparator offset, mean ± 3 sigma of 30 samples | -23.1 to +21.7 mV | | ±30 mV | `comparator_offset` |
 | Phase non-overlap | 1.69 ns | 1.69 ns (tt) | at least 1 ns | `phases` |
 | Comparator delay, decision errors | 0.96 ns, 0 | 1.37 ns (ss_cold), 0 | at most 10 ns, none | `comparator` |
-| Bias settling after a 1 us supply ramp | 2.5 us | 3.0 us (ss_hot) | at most 10 us | `bias_startup` |
-| Reference current | 10.3 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
+| Bias settling after a 1 us supply ramp | 2.6 us | 3.1 us (ss_hot) | at most 10 us | `bias_startup` |
+| Reference current | 10.2 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
 
 The OTA gain, bandwidth and both margins were also run at both ends of the 0.8 to 1.0 V input
 common-mode range at every corner (rows `*_input_cm`); the worst column includes them. The drawn OTA
-alone, with an ideal 10 uA reference and 1 pF a side, gives 67.3 to 68.8 dB and a unity-gain
+alone, with an ideal 10 uA reference and 1 pF a side, gives 67.6 to 68.8 dB and a unity-gain
 frequency of 34 to 45 MHz at tt, ss_cold and ff_hot (`signoff/first_integrator.toml`, row
 `ota_alone_gain`). `doc/jurma_ota_layout.png` and `doc/jurma_sc1_layout.png` show the two cells
 (`make layout-png`).
 
-Two figures are not met and stand in `signoff/pending` with their reasons. OTA1's offset exceeds its
-2.5 mV budget, because the lvt input pair matches about half as well as a standard pfet per area
-(doc/runs/ota1_offset_attempts.md). At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing
-outside the locked corners, OTA1's gain is 58.5 dB (doc/runs/crossed_ota_ac.txt). The other crossed
-corners pass the phase, comparator, bias and stage-2 rows (`signoff/crossed.toml`).
+OTA1 is chopped to meet its offset budget. Its lvt input pair alone gives a sigma of about 1.7 mV,
+against the 0.83 mV that 3 sigma of 2.5 mV allows, and with the chopper the integrator sees a
+sigma of 0.04 mV (doc/runs/ota1_offset_attempts.md). The chopper costs OTA1's loop about 12% of
+its unity-gain frequency and leaves a gain error of about 0.27% of the input, which is the DC-code
+error at ±0.5 FS above. VCMI is 0.45 V, raised from 0.4 V for OTA1's gain at fs, 85 C, 1.7 V with a
+1.0 V input common mode, a crossing outside the locked corners, where it is now 61.4 dB
+(doc/runs/crossed_ota_gain_attempts.md). That crossing and the phase, comparator, bias and stage-2
+rows at every crossed corner are rows of `signoff/crossed.toml`, which passes.
 
-Two recorded runs sit outside the sign-off rows, on the schematic, and their output is kept in
-`doc/runs/`. The first integrator's largest step (`make step`) slews for 46 ns at ss_cold and
-leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise`
-(`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part of 23.1 uV that is
-over its 16 uV budget. The model, the trim procedure and the logic come later. `signoff/pending`
-lists every row, cell and fault that is not met or not built yet.
+Two recorded runs sit outside the sign-off rows, on the schematic of an earlier version without the
+chopper, and their output is kept in `doc/runs/`. The first integrator's largest step (`make step`)
+slews for 46 ns at ss_cold and leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band
+noise from `.noise` (`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part
+of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later, and
+the chopper is still to be drawn. `signoff/pending` lists every row, cell and fault that is not met
+or not built yet.
 
 ## Ports of jurma_mod
 
@@ -101,11 +107,11 @@ Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), t
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be installed on the machine.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
 `SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it. The last
-clean-clone `.ci/run` took 64 minutes on 8 cores, with 365 minutes of CPU time in all;
-this is over the 45 minutes we aim at, mostly in 28 `mod_dc` runs of 7 to 12 CPU minutes on the
-extracted cells and in `ota_ac`, whose extracted operating point needs gmin stepping at the slow
-corners. On a machine with 2 cores expect about four times as long, which would pass the 120 minutes
-that CI allows, so the bench time has to come down before then.
+clean-clone `.ci/run` took 54 minutes on 8 cores, with 369 minutes of CPU time in all. This is
+over the 45 minutes we aim at. Most of it is in 28 `mod_dc` runs of 8 to 14 minutes each on a fully
+loaded machine, with 40 minutes in `ota_ac` and 31 in the transient `ota_offset` runs. On a quiet
+machine a `mod_dc` run takes about 60% of that, so on 2 cores we estimate 100 to 120 minutes, close
+to the 120 minutes that CI allows. This estimate was not run.
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with

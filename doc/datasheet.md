@@ -9,7 +9,8 @@ from the 5-bit trim code.
 
 The first integrator (`jurma_ota`, which both stages use, and `jurma_sc1`) is drawn, and every
 transistor figure here is from its capacitance-extracted netlist with the other blocks as schematics
-(junction areas and estimated wire loads). Each names the bench that made it. The tables come from
+(junction areas and estimated wire loads). OTA1's chopper is among those schematics, because it is
+not drawn yet. Each names the bench that made it. The tables come from
 the one clean-clone `.ci/run` of this version (`signoff run` on `signoff/jurma.toml`), whose figures
 are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from the model yet.
 
@@ -29,35 +30,43 @@ are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from t
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| DC code error, largest of -0.5, 0, +0.5 FS (%FS) | 0.000 | 0.024 | 0.024 | 0.024 | 0.012 | 0.5 | `mod_dc` |
-| Analog power (uW) | 446 | 294 | 410 | 476 | 662 | 550 at tt | `mod_dc` |
-| Coefficient c from both stage fits, ±0.5 FS | 0.9987 | 0.9981 | 0.9983 | 0.9983 | 0.9960 | code 1 to 30 | `mod_dc` |
+| DC code error, largest magnitude of -0.5, 0, +0.5 FS (%FS) | 0.134 | 0.098 | 0.073 | 0.134 | 0.086 | 0.5 | `mod_dc` |
+| Analog power (uW) | 447 | 296 | 412 | 478 | 665 | 550 at tt | `mod_dc` |
+| Coefficient c from both stage fits, ±0.5 FS | 0.9982 | 0.9987 | 0.9989 | 0.9992 | 0.9971 | code 1 to 30 | `mod_dc` |
 | Code nearest 1/c | 16 | 16 | 16 | 16 | 16 | 1 to 30 | `mod_dc` |
-| Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.1e-4 | 1.4e-4 | 1.3e-4 | 2.2e-4 | 1.6e-4 | 1e-3 | `mod_dc` |
-| Lowest summing node (V) | 0.071 | 0.000 | 0.044 | 0.096 | 0.130 | -0.3 | `mod_dc` |
-| OTA DC gain, worst of two, INCM 0.9 V (dB) | 68.0 | 66.2 | 67.6 | 66.6 | 66.0 | 60 | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two (MHz) | 49.9 | 40.7 | 41.9 | 62.1 | 61.7 | 25 | `ota_ac` |
-| Differential phase margin, worst of four (deg) | 74.1 | 71.1 | 76.3 | 69.6 | 73.7 | 60 | `ota_ac` |
+| Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.7e-4 | 1.7e-4 | 1.3e-4 | 1.9e-4 | 2.1e-4 | 1e-3 | `mod_dc` |
+| Stage-1 fit residual, worst of ±0.5 FS (FS rms) | 3.7e-4 | 2.7e-4 | 2.8e-4 | 3.6e-4 | 3.4e-4 | 1e-3 | `mod_dc` |
+| Lowest summing node (V) | 0.143 | 0.077 | 0.112 | 0.174 | 0.198 | -0.3 | `mod_dc` |
+| OTA DC gain, worst of two, INCM 0.9 V (dB) | 68.0 | 66.2 | 67.8 | 66.6 | 66.5 | 60 | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two (MHz) | 43.8 | 36.4 | 36.9 | 54.4 | 53.8 | 25 | `ota_ac` |
+| Differential phase margin, worst of four (deg) | 74.1 | 71.1 | 76.3 | 69.7 | 73.7 | 60 | `ota_ac` |
 | CMFB phase margin, worst of four (deg) | 70.2 | 69.7 | 68.8 | 73.2 | 72.4 | 45 | `ota_ac` |
-| Bias settling, 1 us ramp (us) | 2.5 | 2.9 | 3.0 | 2.0 | 2.1 | 10 | `bias_startup` |
-| Reference current (uA) | 10.3 | 7.2 | 10.0 | 10.4 | 14.3 | 5 | `bias_startup` |
-| Stage 2 alone: coefficient c, code of 1/c | 1.000, 16 | 0.9998, 16 | 0.9998, 16 | 0.9993, 16 | 0.9996, 16 | code 1 to 30 | `stage2` |
-| OTA DC gain at INCM 0.8 / 1.0 V (dB) | 68.0 / 68.0 | 66.2 / 66.2 | 67.9 / 67.1 | 66.6 / 66.6 | 66.8 / 63.8 | 60 | `ota_ac` |
-| VCMI follower phase margin (deg) | 84.8 | 85.5 | 85.4 | 83.9 | 84.0 | 60 | `vcmi_loop` |
+| Bias settling, 1 us ramp (us) | 2.6 | 3.0 | 3.1 | 2.1 | 2.1 | 10 | `bias_startup` |
+| Reference current (uA) | 10.2 | 7.2 | 10.0 | 10.4 | 14.3 | 5 | `bias_startup` |
+| Stage 2 alone: coefficient c, code of 1/c | 1.000, 16 | 1.000, 15 | 0.9998, 16 | 0.9999, 16 | 0.9997, 16 | code 1 to 30 | `stage2` |
+| OTA DC gain at INCM 0.8 / 1.0 V (dB) | 68.0 / 68.0 | 66.2 / 66.2 | 68.0 / 67.4 | 66.6 / 66.6 | 67.1 / 65.2 | 60 | `ota_ac` |
+| VCMI follower phase margin (deg) | 84.9 | 85.5 | 85.4 | 84.0 | 84.1 | 60 | `vcmi_loop` |
 | Phase non-overlap (ns) | 1.69 | 1.94 | 1.98 | 2.62 | 2.41 | 1 | `phases` |
 | Top plate open before bottom plate (ns) | 3.18 | 4.47 | 4.56 | 2.23 | 2.48 | 1 | `phases` |
 | Comparator delay (ns), decision errors | 0.96, 0 | 1.37, 0 | 1.27, 0 | 0.73, 0 | 0.76, 0 | 10, 0 | `comparator` |
+| Chopper state changes in eight clocks | 8 | 8 | 8 | 8 | 8 | 8 | `ota_offset` |
 
-At ss_cold and ff_hot the DC code was also run at both ends of the input common-mode range (0.8 and
-1.0 V) at -0.5 and +0.5 FS: the error stayed within +0.049 %FS and the summing node above -0.10 V.
+The DC-code error is a gain error of about 0.27% of the input, negative at -0.5 FS and positive at
++0.5 FS, which the chopper leaves (doc/notes.md). At ss_cold and ff_hot the DC code was also run at
+both ends of the input common-mode range (0.8 and 1.0 V) at -0.5 and +0.5 FS: the error stayed
+within ±0.122 %FS and the summing node above -0.03 V.
 
 Mismatch, 30 fixed-seed samples at tt (5 for the whole modulator):
 
 | Figure | Mean | Sigma | Mean ± 3 sigma | Limit | Bench |
 |---|---|---|---|---|---|
-| OTA1 input offset in its integrator hold (mV) | +0.03 | 1.66 | -4.9 to +5.0 | ±2.5, missed | `ota_offset` |
+| OTA1 input offset through its chopper (mV) | +0.02 | 0.04 | -0.09 to +0.14 | ±2.5 | `ota_offset` |
 | Comparator offset (mV) | | | -23.1 to +21.7 | ±30 | `comparator_offset` |
-| DC code error at 0 FS, five samples (%FS) | | | -0.29 to +0.33 (range) | ±0.5 each | `mod_dc` |
+| DC code error at 0 FS, five samples (%FS) | | | -0.049 to +0.000 (range) | ±0.5 each | `mod_dc` |
+
+Without the chopper the same offset bench gave a sigma of 2.1 mV (19 samples, a scratch copy with the
+chopper held in one state), and the five modulator samples read -0.29 to +0.33 %FS in the CI run of
+the previous version (doc/runs/ota1_offset_attempts.md).
 
 ## Drawn cells
 
@@ -92,12 +101,15 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 
 ## Limitations
 
-- OTA1's input offset is -4.9 to +5.0 mV at mean ± 3 sigma over 30 samples, against a 2.5 mV budget,
-  because the lvt input pair matches about half as well as a standard pfet per area.
+- OTA1's chopper (`jurma_chop`, `jurma_chopclk`) is simulated as a schematic with wire loads and is
+  not drawn yet.
+- The chopper leaves a gain error of about 0.27% of the input (0.134 %FS at 0.5 FS), a quarter of
+  the DC-error limit.
 - At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing outside the locked corners, OTA1's
-  gain is 58.5 dB (recorded run `doc/runs/crossed_ota_ac.txt`).
+  gain is 61.4 dB against 60 (`signoff/crossed.toml`).
 - The reference current of the constant-gm bias runs from 7.2 uA at ss_cold to 14.3 uA at ff_hot,
   and the OTA tails follow it.
-- Analog power at ff_hot and 1.9 V is 662 uW. The power limit applies at 1.8 V and 27 C only.
+- Analog power at ff_hot and 1.9 V is 665 uW. The power limit applies at 1.8 V and 27 C only.
 - OTA1's sampled thermal noise is 23.1 uV at tt against the 16 uV budgeted (`.noise` estimate,
-  schematic). The model's SNDR and the trim procedure are not measured yet.
+  schematic of an earlier version without the chopper). The model's SNDR and the trim procedure are
+  not measured yet.

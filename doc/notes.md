@@ -212,3 +212,8 @@ Failures met while building the first cut, each with its cause and fix.
   2 fF. Each failure costs at least 100 iterations of the whole modulator. No other corner has any.
   Raising four comparator output-stage wire loads to 4 fF gained only 5% at ff_cold and cost 3% at
   tt, so it was not taken. The figures are in doc/runs/mod_dc_times.txt.
+  In the CI run of the chopped version ff_cold took 14 minutes against 8 to 9.5 at the other
+  corners, 1.6 times as long.
+- **Bias time.** The bench gave the bias 45 clocks (15 us) before its 32 settling clocks, while VCMI
+  settles within 2% in at most 6 us. With 20 clocks a run is about 6% shorter, and tt and ff_cold
+  gave the same DC codes as with 45.
