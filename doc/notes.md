@@ -214,6 +214,10 @@ Failures met while building the first cut, each with its cause and fix.
   tt, so it was not taken. The figures are in doc/runs/mod_dc_times.txt.
   In the CI run of the chopped version ff_cold took 14 minutes against 8 to 9.5 at the other
   corners, 1.6 times as long.
+- **`ota_ac` solves its operating point five times.** Driving the AC sources with `alter` in place
+  of `alterparam` and `reset` gave the same figures at tt and ss_cold but was no faster (271 s
+  against 219 s at ss_cold), because every `ac` still solves the operating point with gmin stepping.
+  It was not taken.
 - **Bias time.** The bench gave the bias 45 clocks (15 us) before its 32 settling clocks, while VCMI
   settles within 2% in at most 6 us. With 20 clocks a run is about 6% shorter, and tt and ff_cold
   gave the same DC codes as with 45.
