@@ -5,7 +5,7 @@ MAGIC ?= magic
 CONFIG := signoff/jurma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := jurma_ota jurma_sc1
+DRAWN := jurma_ota jurma_sc1 jurma_chop
 
 .PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step noise clean
 
@@ -40,6 +40,8 @@ layout-png: layout
 		--title "jurma_ota as drawn by layout/jurma_ota.tcl (make layout-png)"
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/jurma_sc1.gds doc/jurma_sc1_layout.png \
 		--title "jurma_sc1 as drawn by layout/jurma_sc1.tcl (make layout-png)"
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/jurma_chop.gds doc/jurma_chop_layout.png \
+		--title "jurma_chop as drawn by layout/jurma_chop.tcl (make layout-png)"
 
 # STAGE-2 BENCH DRIVE
 stage2-drive:

@@ -13,24 +13,13 @@ XIBN GN CHBI AP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * integrator loop and is sized for about 0.2 kOhm, a pole near 400 MHz with the integrator load.
 * Each pfet takes the inverse of its own phase (CHN, CHBN), so that in the gap between the phases
 * every switch is open.
-XOAPN VP CH OP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the sampling gates of stage 1
-XOAPP VP CHN OP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pfet_lvt L floor 0.35 um, 2x width for mobility
-XOANN VN CH ON VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XOAPN
-XOANP VN CHN ON VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XOAPP
-XOBPN VP CHB ON VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XOAPN
-XOBPP VP CHBN ON VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XOAPP
-XOBNN VN CHB OP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XOAPN
-XOBNP VN CHBN OP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XOAPP
+XOAPN VP CH OP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers of 4 um, twice the sampling gates of stage 1
+XOAPP VP CHN OP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435 $ four fingers of 4 um on shared diffusion, pfet_lvt L floor 0.35 um, 2x width for mobility
+XOANN VN CH ON VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XOAPN
+XOANP VN CHN ON VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435 $ as XOAPP
+XOBPN VP CHB ON VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XOAPN
+XOBPP VP CHBN ON VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435 $ as XOAPP
+XOBNN VN CHB OP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XOAPN
+XOBNP VN CHBN OP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.435 $ as XOAPP
 
-* WIRE LOADS
-CWGP GP VSSA 2f $ 20 um to the OTA gates
-CWGN GN VSSA 2f
-CWOP OP VSSA 2f $ 20 um from the OTA outputs
-CWON ON VSSA 2f
-CWCHI CHI VSSA 2f $ 20 um along the input chopper
-CWCHBI CHBI VSSA 2f
-CWCH CH VSSA 2f $ 20 um along the output chopper
-CWCHN CHN VSSA 2f
-CWCHB CHB VSSA 2f
-CWCHBN CHBN VSSA 2f
 .ends jurma_chop

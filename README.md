@@ -26,11 +26,11 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
 
 ## Results
 
-The first integrator (`jurma_ota`, used by both stages, and `jurma_sc1`) is drawn by the scripts in
-`layout/`. It has no DRC error in the kit's KLayout deck or Magic's rules, and matches its schematic
-in LVS. OTA1's chopper (`jurma_chop`, `jurma_chopclk`) is not drawn yet. Every transistor figure below
-comes from the capacitance-extracted netlists of the two drawn cells with the other blocks as
-schematics (junction areas and estimated wire loads). Each was taken from the one clean-clone
+The first integrator (`jurma_ota`, used by both stages, OTA1's chopper `jurma_chop` and
+`jurma_sc1`) is drawn by the scripts in `layout/`. It has no DRC error in the kit's KLayout deck or
+Magic's rules, and matches its schematic in LVS. Every transistor figure below comes from the
+capacitance-extracted netlists of the three drawn cells with the other blocks as schematics
+(junction areas and estimated wire loads), the chopper's clock `jurma_chopclk` among them. Each was taken from the one clean-clone
 `.ci/run` of this version, which ran `signoff run` on `signoff/jurma.toml`. Nothing is from the model
 yet.
 
@@ -57,8 +57,8 @@ The OTA gain, bandwidth and both margins were also run at both ends of the 0.8 t
 common-mode range at every corner (rows `*_input_cm`); the worst column includes them. The drawn OTA
 alone, with an ideal 10 uA reference and 1 pF a side, gives 67.6 to 68.8 dB and a unity-gain
 frequency of 34 to 45 MHz at tt, ss_cold and ff_hot (`signoff/first_integrator.toml`, row
-`ota_alone_gain`). `doc/jurma_ota_layout.png` and `doc/jurma_sc1_layout.png` show the two cells
-(`make layout-png`).
+`ota_alone_gain`). `doc/jurma_ota_layout.png`, `doc/jurma_chop_layout.png` and
+`doc/jurma_sc1_layout.png` show the three cells (`make layout-png`).
 
 OTA1 is chopped to meet its offset budget. Its lvt input pair alone gives a sigma of about 1.7 mV,
 against the 0.83 mV that 3 sigma of 2.5 mV allows, and with the chopper the integrator sees a
@@ -73,9 +73,8 @@ Two recorded runs sit outside the sign-off rows, on the schematic of an earlier 
 chopper, and their output is kept in `doc/runs/`. The first integrator's largest step (`make step`)
 slews for 46 ns at ss_cold and leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band
 noise from `.noise` (`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part
-of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later, and
-the chopper is still to be drawn. `signoff/pending` lists every row, cell and fault that is not met
-or not built yet.
+of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later.
+`signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
 
@@ -126,7 +125,7 @@ netlist keeps every extracted capacitor. It gave the same `ota_ac` figures withi
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
 | `jurma/` | the combiner, the windowed DC code, the stage-equation fit and the ideal stage equations, in Python |
-| `layout/` | the Magic scripts that draw `jurma_ota` and `jurma_sc1` |
+| `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1` |
 | `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the layout and run plots |
 | `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |

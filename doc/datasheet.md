@@ -7,10 +7,9 @@ subtracts y1 and y2 through their own DAC capacitors, so it digitises the first 
 quantization error. The combiner y[n] = y1[n-1] + g (y2[n] - y2[n-1]) cancels that error, with g
 from the 5-bit trim code.
 
-The first integrator (`jurma_ota`, which both stages use, and `jurma_sc1`) is drawn, and every
-transistor figure here is from its capacitance-extracted netlist with the other blocks as schematics
-(junction areas and estimated wire loads). OTA1's chopper is among those schematics, because it is
-not drawn yet. Each names the bench that made it. The tables come from
+The first integrator (`jurma_ota`, which both stages use, OTA1's chopper `jurma_chop` and
+`jurma_sc1`) is drawn, and every transistor figure here is from its capacitance-extracted netlist
+with the other blocks as schematics (junction areas and estimated wire loads). Each names the bench that made it. The tables come from
 the one clean-clone `.ci/run` of this version (`signoff run` on `signoff/jurma.toml`), whose figures
 are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from the model yet.
 
@@ -74,10 +73,12 @@ the previous version (doc/runs/ota1_offset_attempts.md).
 |---|---|---|---|---|---|
 | `jurma_ota` | 155.8 x 72.8 um | 11,343 um2 | 0, 0 | match, 42 devices | 1,194 fF |
 | `jurma_sc1` | 130.6 x 116.3 um | 15,180 um2 | 0, 0 | match, 32 devices | 643 fF |
+| `jurma_chop` | 19.8 x 22.9 um | 453 um2 | 0, 0 | match, 12 devices | 78 fF |
 
 Sizes and wiring capacitance are from `signoff/first_integrator.toml`. About 10 fF of the extracted
 capacitance of each MIM unit lies between its own plates, 5% on Cs1 and Ci1 alike, so the 2:1 ratio
-holds.
+holds. The chopper's two sides are mirrored, and their extracted nets differ by under 0.1 fF
+(VP 16.4 and VN 16.4 fF, OP 15.9 and ON 15.8 fF).
 
 ## Blocks
 
@@ -101,8 +102,6 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 
 ## Limitations
 
-- OTA1's chopper (`jurma_chop`, `jurma_chopclk`) is simulated as a schematic with wire loads and is
-  not drawn yet.
 - The chopper leaves a gain error of about 0.27% of the input (0.134 %FS at 0.5 FS), a quarter of
   the DC-error limit.
 - At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing outside the locked corners, OTA1's

@@ -149,6 +149,12 @@ Failures met while building the first cut, each with its cause and fix.
   merged OTA gave the same `ota_ac` figures within 0.2%.
 - **Unused port.** jurma_sc1's P2DB drives no device. The layout carries it as a labelled stub so
   that the ports match.
+- **Chopper output coupled to its input clock.** In the first cut of `jurma_chop` the ON trunk ran
+  beside the CHBI trunk with 1.0 fF between them, which would put CHBI's edges on one output only.
+  A VSSA trunk between the two rows brought it to 0.02 fF.
+- **Two output nfet fingers as one device.** The generator alternates the gate contact of an
+  l = 0.15 um device from finger to finger, and the output row has no room to wire both sides, so
+  each output nfet is drawn as two separate single-finger devices.
 - **Layout pictures without a title.** The PNG script skipped its title quietly when PIL was
   missing. The title is now drawn by KLayout and PIL is not used.
 
