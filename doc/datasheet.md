@@ -29,15 +29,15 @@ are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from t
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| DC code error, largest magnitude of -0.5, 0, +0.5 FS (%FS) | 0.134 | 0.098 | 0.073 | 0.134 | 0.086 | 0.5 | `mod_dc` |
-| Analog power (uW) | 447 | 296 | 412 | 478 | 665 | 550 at tt | `mod_dc` |
-| Coefficient c from both stage fits, ±0.5 FS | 0.9982 | 0.9987 | 0.9989 | 0.9992 | 0.9971 | code 1 to 30 | `mod_dc` |
+| DC code error, largest magnitude of -0.5, 0, +0.5 FS (%FS) | 0.147 | 0.073 | 0.085 | 0.134 | 0.122 | 0.5 | `mod_dc` |
+| Analog power (uW) | 448 | 296 | 412 | 479 | 665 | 550 at tt | `mod_dc` |
+| Coefficient c from both stage fits, +0.5 FS | 0.9983 | 0.9990 | 0.9989 | 0.9995 | 0.9974 | code 1 to 30 | `mod_dc` |
 | Code nearest 1/c | 16 | 16 | 16 | 16 | 16 | 1 to 30 | `mod_dc` |
-| Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.7e-4 | 1.7e-4 | 1.3e-4 | 1.9e-4 | 2.1e-4 | 1e-3 | `mod_dc` |
-| Stage-1 fit residual, worst of ±0.5 FS (FS rms) | 3.7e-4 | 2.7e-4 | 2.8e-4 | 3.6e-4 | 3.4e-4 | 1e-3 | `mod_dc` |
-| Lowest summing node (V) | 0.143 | 0.077 | 0.112 | 0.174 | 0.198 | -0.3 | `mod_dc` |
+| Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.8e-4 | 1.6e-4 | 1.3e-4 | 1.8e-4 | 2.1e-4 | 1e-3 | `mod_dc` |
+| Stage-1 fit residual, worst of ±0.5 FS (FS rms) | 4.0e-4 | 2.9e-4 | 2.8e-4 | 3.9e-4 | 3.8e-4 | 1e-3 | `mod_dc` |
+| Lowest summing node (V) | 0.146 | 0.080 | 0.116 | 0.177 | 0.201 | -0.3 | `mod_dc` |
 | OTA DC gain, worst of two, INCM 0.9 V (dB) | 68.0 | 66.2 | 67.8 | 66.6 | 66.5 | 60 | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two (MHz) | 43.8 | 36.4 | 36.9 | 54.4 | 53.8 | 25 | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two (MHz) | 43.0 | 35.7 | 36.3 | 53.3 | 52.8 | 25 | `ota_ac` |
 | Differential phase margin, worst of four (deg) | 74.1 | 71.1 | 76.3 | 69.7 | 73.7 | 60 | `ota_ac` |
 | CMFB phase margin, worst of four (deg) | 70.2 | 69.7 | 68.8 | 73.2 | 72.4 | 45 | `ota_ac` |
 | Bias settling, 1 us ramp (us) | 2.6 | 3.0 | 3.1 | 2.1 | 2.1 | 10 | `bias_startup` |
@@ -50,18 +50,19 @@ are kept in `build/signoff/jurma/spec/values.csv` of that run. Nothing is from t
 | Comparator delay (ns), decision errors | 0.96, 0 | 1.37, 0 | 1.27, 0 | 0.73, 0 | 0.76, 0 | 10, 0 | `comparator` |
 | Chopper state changes in eight clocks | 8 | 8 | 8 | 8 | 8 | 8 | `ota_offset` |
 
-The DC-code error is a gain error of about 0.27% of the input, negative at -0.5 FS and positive at
-+0.5 FS, which the chopper leaves (doc/notes.md). At ss_cold and ff_hot the DC code was also run at
-both ends of the input common-mode range (0.8 and 1.0 V) at -0.5 and +0.5 FS: the error stayed
-within ±0.122 %FS and the summing node above -0.03 V.
+The DC-code error is mostly a gain error of about 0.2% of the input, negative at -0.5 FS and
+positive at +0.5 FS, which the chopper leaves (doc/notes.md). At tt it reads -0.147 and +0.049 %FS,
+so the drawn chopper adds an offset of about -0.05 %FS. At ss_cold and ff_hot the DC code was also
+run at both ends of the input common-mode range (0.8 and 1.0 V) at -0.5 and +0.5 FS: the error
+stayed within ±0.123 %FS and the summing node above -0.02 V.
 
 Mismatch, 30 fixed-seed samples at tt (5 for the whole modulator):
 
 | Figure | Mean | Sigma | Mean ± 3 sigma | Limit | Bench |
 |---|---|---|---|---|---|
-| OTA1 input offset through its chopper (mV) | +0.02 | 0.04 | -0.09 to +0.14 | ±2.5 | `ota_offset` |
+| OTA1 input offset through its chopper (mV) | -0.19 | 0.04 | -0.32 to -0.06 | ±2.5 | `ota_offset` |
 | Comparator offset (mV) | | | -23.1 to +21.7 | ±30 | `comparator_offset` |
-| DC code error at 0 FS, five samples (%FS) | | | -0.049 to +0.000 (range) | ±0.5 each | `mod_dc` |
+| DC code error at 0 FS, five samples (%FS) | | | -0.086 to +0.024 (range) | ±0.5 each | `mod_dc` |
 
 Without the chopper the same offset bench gave a sigma of 2.1 mV (19 samples, a scratch copy with the
 chopper held in one state), and the five modulator samples read -0.29 to +0.33 %FS in the CI run of
@@ -102,8 +103,8 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 
 ## Limitations
 
-- The chopper leaves a gain error of about 0.27% of the input (0.134 %FS at 0.5 FS), a quarter of
-  the DC-error limit.
+- The chopper leaves a gain error of about 0.2% of the input and the drawn chopper an offset of
+  about -0.05 %FS. The worst DC-code error is -0.147 %FS, under a third of the limit.
 - At fs, 85 C, 1.7 V with a 1.0 V input common mode, a crossing outside the locked corners, OTA1's
   gain is 61.4 dB against 60 (`signoff/crossed.toml`).
 - The reference current of the constant-gm bias runs from 7.2 uA at ss_cold to 14.3 uA at ff_hot,

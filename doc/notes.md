@@ -169,7 +169,8 @@ Failures met while building the first cut, each with its cause and fix.
   feedback factor. OTA1 is now chopped: `jurma_chop` swaps its inputs and outputs at every falling
   edge of P1, from a toggle flip-flop in `jurma_chopclk`, so the integrator takes the offset with
   alternating sign. 30 samples gave sigma 0.04 mV (doc/runs/ota1_offset_attempts.md). The chopper
-  costs OTA1's loop 12% of its unity-gain frequency (49.9 to 43.8 MHz at tt) and 1 to 2 degrees.
+  costs OTA1's loop 14% of its unity-gain frequency (49.9 to 43.0 MHz at tt, drawn) and 1 to 2
+  degrees.
 - **A chopped offset read as exactly zero.** The first chopped `ota_offset` averaged the operating
   points of the two chopper states. The switches carry no DC current, so the two offsets cancel
   exactly and every sample printed 0, which signoff refused as a figure that mismatch does not move.

@@ -35,6 +35,9 @@ place. The specification takes offset and DC error before trim, so this was not 
 - Run: `signoff sim signoff/jurma.toml ota_offset --corner tt` (30 fixed-seed samples, extracted
   first integrator).
 - Result: mean +0.02 mV, sigma 0.04 mV, mean plus and minus 3 sigma -0.09 to +0.14 mV. Met.
+- With the chopper drawn and extracted, the clean-clone CI run gave a mean of -0.19 mV, sigma
+  0.04 mV and -0.32 to -0.06 mV. The mean comes from the drawn cell's clock coupling, which differs
+  by about 0.1 fF between the two sides.
 - The first version of the chopper, toggled at P2 with overlapping phases, gave sigma 0.21 mV
   (-0.73 to +0.52 mV). The same bench with that chopper held in one state (a scratch copy with CH
   and CHB tied to the rails) gave sigma 2.1 mV over the first 19 samples, the unchopped figure of
