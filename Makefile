@@ -21,7 +21,7 @@ build/gmid/tt/nfet_01v8_l1.csv: scripts/gmid.py
 # Magic exits 0 after a script error, so each GDS is removed first and must exist afterwards.
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1

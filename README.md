@@ -128,7 +128,7 @@ netlist keeps every extracted capacitor. It gave the same `ota_ac` figures withi
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
 | `jurma/` | the combiner, the windowed DC code, the stage-equation fit and the ideal stage equations, in Python |
-| `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1` |
+| `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1`, and the drawing helpers that the last two source (`draw.tcl`) |
 | `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the layout and run plots |
 | `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
