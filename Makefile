@@ -64,9 +64,21 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run, and the target fails if any of them did.
+# Every configuration is run, and the target fails if any of them did. The configurations run at
+# the same time, jurma first, so that the small ones fill the cores that its last runs leave idle;
+# each one's output is printed whole when all have ended.
+SIGNOFF_ORDER := signoff/jurma.toml $(filter-out signoff/jurma.toml,$(CONFIGS))
+
 signoff: gmid extract
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(SIGNOFF_ORDER); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		sleep 2; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_ORDER); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # RECORDED RUNS
 # results, failures too, are copied into doc/runs/

@@ -21,10 +21,15 @@ XM13 P1 early1pass VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.
 XM14 P1 early1pass VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ gm/ID 1 at full drive, 0.4 mA into 150 fF
 
 * PHASE 1 DELAY LINE
+* Bottom-plate sampling needs the late phase to fall after the early one; its rise may follow the
+* early phase at once. A switch across the capacitor bypasses the line while the early phase is high,
+* so the late phase rises a few gate delays after it, and the charge transfer does not start in a
+* second burst of edges 2.6 ns later, which cost about a sixth of the Newton iterations of a ff_cold run.
 XM15 delay1in P1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 1 at full drive, minimum load on the phase
 XM16 delay1in P1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gm/ID 1 at full drive, three times the NMOS for equal edges
 XR1 delay1in delay1rc VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm, 2.6 ns time constant with the capacitor below
 XC1 delay1rc VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, so that the delay follows the resistor and capacitor spread
+XBY1 delay1rc P1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the 50 fF in 0.1 ns while P1 is high, so P1D rises with P1 and only its fall is delayed
 XM17 late1 delay1rc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 1 at full drive, minimum size to limit crowbar current on the slow edge
 XM18 late1 delay1rc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gm/ID 1 at full drive, three times the NMOS for a mid-rail threshold
 
@@ -63,6 +68,7 @@ XM41 delay2in P2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XM42 delay2in P2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gm/ID 1 at full drive, three times the NMOS for equal edges
 XR2 delay2in delay2rc VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm, 2.6 ns time constant with the capacitor below
 XC2 delay2rc VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, so that the delay follows the resistor and capacitor spread
+XBY2 delay2rc P2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XBY1, so P2D rises with P2 and only its fall is delayed
 XM43 late2 delay2rc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 1 at full drive, minimum size to limit crowbar current on the slow edge
 XM44 late2 delay2rc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gm/ID 1 at full drive, three times the NMOS for a mid-rail threshold
 
