@@ -140,7 +140,6 @@ let op_ok = 1
 if abs(v1_start_mv) > 300 | icm_err_mv > 20 | ocm_err_mv > 50
   let op_ok = 0
 end
-print op_ok
 
 * CHOPPER
 * CH read at the end of every PHI2 in the window must change state every clock.
@@ -159,6 +158,11 @@ while clock < last
   let ch_before = ch_now
 end
 print toggles
+* An offset read while the chopper stands still is OTA1's raw offset, so none is printed then.
+if toggles < clocks
+  let op_ok = 0
+end
+print op_ok
 
 * OFFSET
 * The input difference that would give the same drift, with a1 = Cs1 / Ci1 = 0.5

@@ -186,7 +186,9 @@ Cases from the review of the first transistor cut
        an unchopped lvt pair and is now chopped at half the clock rate.
      - Rows ``ota1_offset`` (the drift of the chopped first integrator) and ``comparator_offset``
        (30 samples, 3 sigma, tt) and ``dc_error_mismatch`` (``mod_dc`` at 0 FS, 5 samples, tt).
-       The planted fault ``chopper_clock_stuck`` stops the chopper and must fail ``ota1_offset``.
+       Row ``chopper_toggles`` (``chopclk``, every corner) holds the chopper's clock, and the
+       planted fault ``chopper_clock_stuck`` stops the chopper and must fail it. ``ota_offset`` prints
+       no offset unless the chopper changed state in every clock of its window.
    * - L6
      - The bottom-plate order, the non-overlap and the comparator's decisions fed no row.
      - costs margin

@@ -90,9 +90,9 @@ holds. The chopper's two sides are mirrored, and their extracted nets differ by 
 | `jurma_sc2` | Cs2v 400 fF, Cs2y and Cs2d 200 fF, Ci2 800 fF (a2 = 0.25) | |
 | `jurma_comparator` | StrongARM latch, lvt input pair of 3/0.5 um, NAND SR latch | 0.35 uA each |
 | `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI divider (2/8 VDDA) and buffer | 40 uA with the sinks |
-| `jurma_phases` | early phases gated on the other late phase through 2 um long inverters, RC delay lines of res_high_po and MIM | 7.6 uA |
+| `jurma_phases` | early phases gated on the other late phase through 2 um long inverters, RC delay lines of res_high_po and MIM on the falling edges of the late phases, which rise with the early ones | 7.6 uA |
 | `jurma_chop` | OTA1's chopper: nfet switches at its inputs, lvt transmission gates at its outputs | |
-| `jurma_chopclk` | toggle flip-flop on P2 and the CH and CHB drivers | |
+| `jurma_chopclk` | toggle flip-flop on the falling edge of P1, non-overlapping input and output phases and their drivers | |
 | `jurma_nand2`, `jurma_inv` | DAC select gates | |
 
 The OTA makes its own cascode biases from its reference current, so OTA2 at 0.7 of the current

@@ -213,7 +213,7 @@ Failures met while building the first cut, each with its cause and fix.
 
 ## Run time
 
-- **mod_dc at ff_cold about 1.8 times slower (open).** At ff_cold ngspice's Newton solve fails on
+- **mod_dc at ff_cold about 1.8 times slower.** At ff_cold ngspice's Newton solve fails on
   about four time steps a clock, at the comparators' decide and reset edges and at the P2D edges,
   where a step grown to 0.1 to 0.7 ns runs into an edge that finishes in 10 to 50 ps on nets of 1 to
   2 fF. Each failure costs at least 100 iterations of the whole modulator. No other corner has any.
@@ -221,6 +221,37 @@ Failures met while building the first cut, each with its cause and fix.
   tt, so it was not taken. The figures are in doc/runs/mod_dc_times.txt.
   In the CI run of the chopped version ff_cold took 14 minutes against 8 to 9.5 at the other
   corners, 1.6 times as long.
+- **Cause at ff_cold: the late phases' delayed rise.** Profiling runs of mod_dc (26 clocks, -0.5 FS,
+  Newton iterations counted by ngspice) swapped one block at a time for ideal sources. With ideal
+  phases ff_cold took 23.7 thousand iterations against 34.7 thousand, and an ideal chopper clock
+  saved nothing. Inside the phase generator, removing the RC line of phase 2 alone gave 26.6
+  thousand, and of phase 1 alone 32.8 thousand; longer or wider receiving inverters, and more
+  capacitance on the late, late-bar and NAND nodes, changed nothing. The RC line delayed P2D's rise
+  by 2.6 ns, so the DAC's charge transfer started in a second burst of edges after P2's. Bottom-plate
+  sampling needs only the late phase's fall to be delayed, so an nfet across each line's capacitor,
+  gated by the early phase, now empties it while the early phase is high: the late phases rise a
+  few gate delays after the early ones and fall after the RC delay as before. The same profiling run
+  gave 29.0 thousand iterations at ff_cold (-16%) and 19.6 thousand at tt (-5%), and the phases
+  bench at tt, ss_cold and ff_cold kept its non-overlap (1.65, 1.95, 2.58 ns) and its top-plate
+  margin (3.24, 4.53, 2.27 ns) within 0.05 ns of the CI run before. ff_cold is still about 1.5
+  times tt: counted by time window in a +0.5 FS run, the excess sits at P1's fall (P1D, the chopper's toggle and the
+  comparators' reset within 2.5 ns) and between P2D's fall and P1's rise.
+- **A looser time-step tolerance moves the DC code.** trtol = 14 in place of 7 cut the analysis time of a 26-clock tt run by 31%,
+  but the full mod_dc run at tt and +0.5 FS read +0.098 %FS against +0.049, -0.5 FS read -0.146
+  against -0.147, the fit residuals grew by 30 to 50% and the code of 1/c moved from 16 to 15. It
+  was not taken, and no other tolerance was changed.
+- **Node sets from tt do not carry to the cold corners.** `ota_ac` with node sets on every internal
+  node of the four OTAs and the two bias blocks, at their tt values, solved tt and ff_hot without
+  gmin stepping (about 20 s a run here, against 54 and 280 s in the last CI run on a fully loaded
+  machine), but ff_cold still fell into gmin stepping and took 364 s against 240 s without them on
+  the same machine, and ss_cold 138 s. Node sets referred to VDDA were no better at
+  ff_cold. The bench was left as it was. A lower itl1 or a smaller gmin factor changed one ff_cold
+  operating point (about 7900 iterations, 50 s) by under 10%.
+- **The chopper's toggle row ran the whole first integrator.** `chopper_toggles` read its count from
+  `ota_offset`, so each corner, and each corner again under the planted fault, ran a 29-clock
+  transient of the first integrator and stage 2. It now reads `chopclk`, the phase generator and
+  the chopper clock loaded by the drawn chopper (7 s a run), and `ota_offset` prints no offset
+  unless the chopper changed state in every clock of its window.
 - **`ota_ac` solves its operating point five times.** Driving the AC sources with `alter` in place
   of `alterparam` and `reset` gave the same figures at tt and ss_cold but was no faster (271 s
   against 219 s at ss_cold), because every `ac` still solves the operating point with gmin stepping.
