@@ -274,7 +274,7 @@ Rc2s hc2s c2s 1T
 * STARTING POINT
 * The servo loops have a DC gain of 1e4 around the OTA. The extracted netlists need a start near the
 * answer and more Newton iterations than the default, or they fall into gmin stepping for minutes.
-.option itl1=1000
+.option itl1=1000 keepopinfo
 .nodeset v(o1ip)=0.9 v(o1in)=0.9 v(o1sp)=0.9 v(o1sn)=0.9 v(o2ip)=0.9 v(o2in)=0.9 v(o2sp)=0.9 v(o2sn)=0.9
 .nodeset v(q1ip)=0.9 v(q1in)=0.9 v(q1sp)=0.9 v(q1sn)=0.9
 .nodeset v(k1ip)={1.35 - incm} v(k1in)={1.35 - incm} v(k1sp)={1.35 - incm} v(k1sn)={1.35 - incm}
@@ -291,8 +291,12 @@ save v(vcm) v(vcmi) i(vb1i) i(vb1s) i(vb2i) i(vb2s)
 + v(g2ip) v(g2in) v(o2ip) v(o2in) v(c2i) i(vt2ip) i(vt2in)
 + v(g2sp) v(g2sn) v(o2sp) v(o2sn) v(c2s) i(vt2sp) i(vt2sn)
 
-* OPERATING POINT
-op
+* OPERATING POINT AND FIRST LOOP RUN
+* Every ac run solves the operating point again, which takes most of a run. The first loop run keeps
+* its operating point as the plot op1 (keepopinfo), and the checks read it there.
+ac dec 20 10 10g
+set run1 = $curplot
+setplot op1
 * stage 2 samples V1, whose common mode is VCM, so only stage 1 follows incm
 let shift_1i = 0.9 - incm
 let shift_1s = 0.9 - incm
@@ -353,8 +357,6 @@ print op_ok
 
 * LOOP GAINS
 if op_ok > 0.5
-  ac dec 20 10 10g
-  set run1 = $curplot
   alterparam dmv = 0
   alterparam dmi = 1
   reset

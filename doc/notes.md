@@ -240,6 +240,14 @@ Failures met while building the first cut, each with its cause and fix.
   but the full mod_dc run at tt and +0.5 FS read +0.098 %FS against +0.049, -0.5 FS read -0.146
   against -0.147, the fit residuals grew by 30 to 50% and the code of 1/c moved from 16 to 15. It
   was not taken, and no other tolerance was changed.
+- **Device bypass moves the DC code too.** `.option bypass=1` cut the device-evaluation time of a
+  26-clock tt run by a fifth at the same iteration count, but the full runs at tt read +0.0490 %FS
+  at +0.5 FS against +0.0367 without it, the fit residuals doubled, and stage 2's leak moved from
+  3e-4 to 1.1e-3. It was not taken.
+- **No Newton failures are left.** With itl4 at 10, 20 or 40 the 26-clock runs at tt and ff_cold
+  took exactly the same iterations, so the rejected time points (about a fifth) are truncation-error
+  rejections, not failed solves. A largest step of period/16, /32 or /64 in place of period/8 was
+  no faster.
 - **Node sets from tt do not carry to the cold corners.** `ota_ac` with node sets on every internal
   node of the four OTAs and the two bias blocks, at their tt values, solved tt and ff_hot without
   gmin stepping (about 20 s a run here, against 54 and 280 s in the last CI run on a fully loaded
@@ -256,6 +264,9 @@ Failures met while building the first cut, each with its cause and fix.
   of `alterparam` and `reset` gave the same figures at tt and ss_cold but was no faster (271 s
   against 219 s at ss_cold), because every `ac` still solves the operating point with gmin stepping.
   It was not taken.
+  The separate `op` is gone: the first `ac` keeps its operating point (`keepopinfo`) as the plot
+  op1, and the checks read it there, so a run solves four operating points. tt gave the same checks
+  and figures to the last printed digit.
 - **Bias time.** The bench gave the bias 45 clocks (15 us) before its 32 settling clocks, while VCMI
   settles within 2% in at most 6 us. With 20 clocks a run is about 6% shorter, and tt and ff_cold
   gave the same DC codes as with 45.
