@@ -221,6 +221,8 @@ Failures met while building the first cut, each with its cause and fix.
   tt, so it was not taken. The figures are in doc/runs/mod_dc_times.txt.
   In the CI run of the chopped version ff_cold took 14 minutes against 8 to 9.5 at the other
   corners, 1.6 times as long.
+  These failed solves were seen on an earlier version; the itl4 runs below found none in the
+  present one.
 - **Cause at ff_cold: the late phases' delayed rise.** Profiling runs of mod_dc (26 clocks, -0.5 FS,
   Newton iterations counted by ngspice) swapped one block at a time for ideal sources. With ideal
   phases ff_cold took 23.7 thousand iterations against 34.7 thousand, and an ideal chopper clock
