@@ -3,10 +3,11 @@ JURMA modulator, windowed DC code at one input level
 
 * TIMING
 * 3 MHz: the clocks start after the 1 us supply ramp, the bias gets 20 clocks (6.7 us),
-* then 32 settling clocks and the 255-clock triangular window
+* then 32 settling clocks, the 255-clock triangular window and one clock more, the last one that the
+* stage fit reads (dc_code refuses a record that ends before it)
 .param period = 333.333n
 .param start = 1u
-.param clocks = 311
+.param clocks = 308
 .param level = 0
 .param incm = 0.9
 .csparam period = {period}

@@ -105,7 +105,8 @@ Cwy2b y2b 0 20f
 set num_threads=1
 save v(v1p) v(v1n) v(a1p) v(a1n) v(vcmi) v(vcm) v(ch)
 let last = first + clocks
-let stop = start + (last + 1) * period
+* the run ends 10 ns after the last reading, at the end of PHI2 of clock first + clocks
+let stop = start + last * period + 330n
 let step = period / 16
 let largest = period / 8
 tran $&step $&stop 0 $&largest
