@@ -36,19 +36,19 @@ yet.
 
 | Figure | tt | Worst over five corners | Limit | Bench |
 |---|---|---|---|---|
-| Windowed DC code error at -0.5, 0, +0.5 FS | -0.147, +0.000, +0.049 %FS | -0.147 %FS (tt, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
-| DC code error at 0 FS, five mismatch samples | -0.086 to +0.024 %FS | | within ±0.5 %FS | `mod_dc` |
-| Analog power (VDDA, references and VCM) | 448 uW | | at most 550 uW at tt | `mod_dc` |
-| Code of 1/c from both stage fits (c = 0.997 to 1.000) | 16 | 15 (stage 2 alone, ss_cold) | 1 to 30 | `mod_dc`, `stage2` |
+| Windowed DC code error at -0.5, 0, +0.5 FS | -0.122, +0.000, +0.037 %FS | -0.146 %FS (ff_cold, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
+| DC code error at 0 FS, five mismatch samples | -0.098 to +0.024 %FS | | within ±0.5 %FS | `mod_dc` |
+| Analog power (VDDA, references and VCM) | 447 uW | | at most 550 uW at tt | `mod_dc` |
+| Code of 1/c from both stage fits (c = 0.997 to 1.000) | 16 | 15 (stage 2 alone, tt) | 1 to 30 | `mod_dc`, `stage2` |
 | OTA DC gain into the integrator load, worst of two | 68.0 dB | 65.2 dB (ff_hot, INCM 1.0 V) | at least 60 dB | `ota_ac` |
 | OTA unity-gain bandwidth, worst of two | 43.0 MHz | 35.6 MHz (ss_cold, INCM 0.8 V) | at least 25 MHz | `ota_ac` |
 | Differential phase margin, worst of four loads | 74.1 deg | 69.7 deg (ff_cold) | at least 60 deg | `ota_ac` |
 | CMFB phase margin, worst of four loads | 70.2 deg | 68.8 deg (ss_hot) | at least 45 deg | `ota_ac` |
-| Lowest summing node | +0.15 V | -0.02 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
+| Lowest summing node | +0.15 V | -0.001 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
 | VCMI follower phase margin | 84.9 deg | 84.0 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
-| OTA1 offset through its chopper, mean ± 3 sigma of 30 samples | -0.32 to -0.06 mV | | ±2.5 mV | `ota_offset` |
+| OTA1 offset through its chopper, mean ± 3 sigma of 30 samples | -0.31 to -0.08 mV | | ±2.5 mV | `ota_offset` |
 | Comparator offset, mean ± 3 sigma of 30 samples | -23.1 to +21.7 mV | | ±30 mV | `comparator_offset` |
-| Phase non-overlap | 1.69 ns | 1.69 ns (tt) | at least 1 ns | `phases` |
+| Phase non-overlap | 1.65 ns | 1.65 ns (tt) | at least 1 ns | `phases` |
 | Comparator delay, decision errors | 0.96 ns, 0 | 1.37 ns (ss_cold), 0 | at most 10 ns, none | `comparator` |
 | Bias settling after a 1 us supply ramp | 2.6 us | 3.1 us (ss_hot) | at most 10 us | `bias_startup` |
 | Reference current | 10.2 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
@@ -64,11 +64,18 @@ OTA1 is chopped to meet its offset budget. Its lvt input pair alone gives a sigm
 against the 0.83 mV that 3 sigma of 2.5 mV allows, and with the chopper the integrator sees a
 sigma of 0.04 mV about a mean of -0.19 mV, which the drawn chopper's uneven clock coupling sets
 (doc/runs/ota1_offset_attempts.md). The chopper costs OTA1's loop about 14% of
-its unity-gain frequency and leaves a gain error of about 0.2% of the input, which with the drawn
-chopper's small offset is the DC-code error at ±0.5 FS above. VCMI is 0.45 V, raised from 0.4 V for OTA1's gain at fs, 85 C, 1.7 V with a
+its unity-gain frequency and leaves a gain error of about 0.16% of the input, which with the drawn
+chopper's small offset of about -0.04 %FS is the DC-code error at ±0.5 FS above. VCMI is 0.45 V, raised from 0.4 V for OTA1's gain at fs, 85 C, 1.7 V with a
 1.0 V input common mode, a crossing outside the locked corners, where it is now 61.4 dB
 (doc/runs/crossed_ota_gain_attempts.md). That crossing and the phase, comparator, bias and stage-2
 rows at every crossed corner are rows of `signoff/crossed.toml`, which passes.
+
+The late phases P1D and P2D rise a few gate delays after the early ones, and only their fall waits
+for the RC delay lines, which is all that bottom-plate sampling needs. The DAC's charge transfer
+now starts with the top-plate switch instead of 2.6 ns later. In the CI runs below this made the
+ff_cold `mod_dc` runs a fifth to a quarter shorter (13 to 15 minutes against 17 to 19), and the stage fits' rms
+residuals fell to about half (stage 2 at tt 0.9e-4 FS against 1.8e-4), since stage 2 has longer to
+settle (doc/notes.md).
 
 Two recorded runs sit outside the sign-off rows, on the schematic of an earlier version without the
 chopper, and their output is kept in `doc/runs/`. The first integrator's largest step (`make step`)
@@ -107,13 +114,16 @@ Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), t
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be installed on the machine.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
 `SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it. The last
-clean-clone `.ci/run` took 63 minutes on 8 cores, with 444 minutes of CPU time in all, and two
-runs of ours shared the machine for its first seven minutes. This is over the 45 minutes we aim at.
-Most of it is in 28 `mod_dc` runs of 8 to 19 minutes each on a fully loaded machine (ff_cold the
-longest), with 43 minutes in `ota_ac` and 38 in the transient `ota_offset` runs. The version before
-the chopper was drawn took 54 minutes, so the drawn chopper's extracted netlist costs about a sixth.
-On 2 cores we estimate well over 120 minutes, so the bench time must come down before CI can run
-there. This estimate was not run.
+clean-clone `.ci/run` (of commit 1c06d67, on 8 cores with nothing else running) took 47.8 minutes,
+with 360 minutes of CPU time in all. This is still over the 45 minutes we aim at. The runs it
+started add up to 385 minutes, of which 287 are the 28 `mod_dc` runs of 7.6 to 14.7 minutes each
+on a fully loaded machine, 28 are `ota_ac` and 23 the 30 `ota_offset` samples
+(doc/runs/mod_dc_times.txt). The three configurations run side by side, so the small ones fill the
+cores that the last `jurma` runs leave idle. The CPU time alone is 45 minutes of 8 cores, so no
+order of the runs can bring the whole under 45 minutes without cutting the work itself. The run
+before this version took 63 minutes and 444 CPU minutes (doc/notes.md has what was cut and what
+was tried and not taken). On 2 cores we estimate about three hours, over CI's 120 minutes; this
+estimate was not run.
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with

@@ -272,3 +272,10 @@ Failures met while building the first cut, each with its cause and fix.
 - **Bias time.** The bench gave the bias 45 clocks (15 us) before its 32 settling clocks, while VCMI
   settles within 2% in at most 6 us. With 20 clocks a run is about 6% shorter, and tt and ff_cold
   gave the same DC codes as with 45.
+- **CI still over 45 minutes.** With the late phases' rise, the chopper's own bench, one operating
+  point less in `ota_ac` and the configurations side by side, the clean-clone CI took 47.8 minutes
+  and 360 CPU minutes, against 63.2 and 444. The CPU time alone is 45 minutes of 8 cores, three
+  quarters of it in the 28 `mod_dc` runs that the locked rows and the review's rows ask for, at
+  about 800 Newton iterations a clock at tt. In 26-clock runs at tt a chopper that stands still saved
+  9% of those iterations, and ideal phases 9% (before the late phases' change), so no single block
+  holds the rest.
