@@ -14,43 +14,13 @@ JURMA modulator, windowed DC code at one input level
 .csparam start = {start}
 .csparam clocks = {clocks}
 
-* SUPPLY AND REFERENCES
-* references and VCM through 100 Ohm with 10 pF at the pin
-Vdd vdd_src 0 pwl(0 0 {start} {vdd})
-Rdd vdd_src vdda 0.1
-Vrp vrp_src 0 pwl(0 0 {start} 1.3)
-Rrp vrp_src vrefp 100
-Crp vrefp 0 10p
-Vrn vrn_src 0 pwl(0 0 {start} 0.5)
-Rrn vrn_src vrefn 100
-Crn vrefn 0 10p
-Vcm vcm_src 0 pwl(0 0 {start} 0.9)
-Rcm vcm_src vcm 100
-Ccm vcm 0 10p
-
-* CTIA MODEL
-* 5 kOhm and 2 pF per side around incm, full scale 0.8 V differential, so 0.4 V a side
-Vip vip_src 0 pwl(0 0 {start} {incm + 0.4 * level})
-Rip vip_src inp 5k
-Cip inp 0 2p
-Vin vin_src 0 pwl(0 0 {start} {incm - 0.4 * level})
-Rin vin_src inn 5k
-Cin inn 0 2p
-
-* CLOCKS
-* PHI1 high 1 to 161 ns and PHI2 high 167 to 328 ns of each period, 1 ns edges through 100 Ohm
-Vph1 ph1_src 0 pulse(0 {vdd} {start} 1n 1n 160n {period})
-Rph1 ph1_src phi1 100
-Vph2 ph2_src 0 pulse(0 {vdd} {start + 166n} 1n 1n 161n {period})
-Rph2 ph2_src phi2 100
-
-XMOD inp inn vrefp vrefn vcm phi1 phi2 y1 y2 vdda 0 jurma_mod
+.include benches/mod_drive.inc
 
 .option klu
 
 .control
 set num_threads=1
-save v(y1) v(y2) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.a1p) v(xmod.a1n) v(xmod.vcmi)
+save v(y1) v(y2) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.a1p) v(xmod.a1n) v(xmod.vcmi) v(xmod.ch)
 + v(vdda) v(vrefp) v(vrefn) v(vcm) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
 * The data grid is period / 16 while the largest step stays at period / 8.
 let step = period / 16
@@ -78,19 +48,26 @@ meas tran v2n_max max v(xmod.v2n) from=$&window_start to=$&window_stop
 meas tran v2n_min min v(xmod.v2n) from=$&window_start to=$&window_stop
 meas tran sum1p_min min v(xmod.a1p) from=$&window_start to=$&window_stop
 meas tran sum1n_min min v(xmod.a1n) from=$&window_start to=$&window_stop
+meas tran sum1p_max max v(xmod.a1p) from=$&window_start to=$&window_stop
+meas tran sum1n_max max v(xmod.a1n) from=$&window_start to=$&window_stop
 let summing_min = sum1p_min
 if sum1n_min < sum1p_min
   let summing_min = sum1n_min
 end
+let summing_max = sum1p_max
+if sum1n_max > sum1p_max
+  let summing_max = sum1n_max
+end
 echo "summing_min = $&summing_min"
+echo "summing_max = $&summing_max"
 
 * BITSTREAMS
 * on a grid of period / 16, so PHI2 rising is every sixteenth point from start + 0.5 period, the end
 * of PHI1 is 7/16 and the end of PHI2 15/16 of a period into each clock
-linearize v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+linearize v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.ch)
 set wr_singlescale
 set wr_vecnames
-wrdata mod_dc.dat v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+wrdata mod_dc.dat v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.ch)
 echo "bitstream_file = 1"
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 from jurma.bitstream import BitstreamError, read_table, sample, sample_levels
 from jurma.combiner import (BIAS_CLOCKS, TRIM_UNTRIMMED, trim_gain, triangular_window,
                             window_start, windowed_dc)
-from jurma.stage_fit import CollinearError, FitError, fit, printed, read_clocks
+from jurma.stage_fit import CollinearError, FitError, fit, printed, read_chop, read_clocks
 
 PERIOD = 1 / 3e6
 START = 1e-6            # clocks start when the supply ramp ends
@@ -18,6 +18,12 @@ PHI2_PHASE = 0.5        # PHI2 rises half a period into each clock
 SETTLE_BAND = 0.02
 COLUMNS = {"v1p": "v(xmod.v1p)", "v1n": "v(xmod.v1n)", "v2p": "v(xmod.v2p)", "v2n": "v(xmod.v2n)",
            "y1": "v(y1)", "y2": "v(y2)"}
+CHOP_COLUMN = "v(xmod.ch)"
+
+# MOD_SHORT
+# 20 bias clocks and 4 more, then 60 fitted clocks
+SHORT_FIRST = 24
+SHORT_COUNT = 60
 
 
 def clock_times(clocks):
@@ -47,14 +53,24 @@ def first_active_clock(bits, longest_run=8):
     return int(edges[stuck[-1] + 1])
 
 
-def stage_figures(table):
+def stage_fit(table, first, count, level):
+    """Both stage fits over count + 1 clocks from first, with the DC error the stage-1 fit predicts."""
+    v1, v2, y1, y2 = read_clocks(table, first, count + 1, COLUMNS, START, PERIOD)
+    chop = read_chop(table, CHOP_COLUMN, first, count + 1, START, PERIOD)
+    result = fit(v1, v2, y1, y2, chop=chop)
+    result["fit_error_pct"] = 100 * (result["mean_y1"] - level)
+    return result
+
+
+def stage_figures(table, level, first=None, count=None):
     """Figure lines of both stage fits over the windowed clocks, or one line saying why there are none."""
-    first = window_start()
-    v1, v2, y1, y2 = read_clocks(table, first, len(triangular_window()) + 1, COLUMNS, START, PERIOD)
+    first = window_start() if first is None else first
+    count = len(triangular_window()) if count is None else count
     try:
-        return printed(fit(v1, v2, y1, y2))
+        result = stage_fit(table, first, count, level)
     except CollinearError as refusal:
         return [f"stage fit refused, no stage figures: {refusal}"]
+    return printed(result) + [f"fit_error_pct = {result['fit_error_pct']:.6g}"]
 
 
 def measure(path, level):
@@ -74,15 +90,26 @@ def measure(path, level):
         "first_active_clock": first_active_clock(y1),
         "vcmi_v": float(vcmi_final),
     }
-    return figures, stage_figures(table)
+    return figures, stage_figures(table, level)
+
+
+def measure_short(path, level):
+    """The stage fits of the short whole-modulator bench, which has no DC window."""
+    table = read_table(path)
+    times = clock_times(SHORT_FIRST + SHORT_COUNT)
+    sample(table, "v(y1)", times, check_from=BIAS_CLOCKS)
+    sample(table, "v(y2)", times, check_from=BIAS_CLOCKS)
+    return {}, stage_figures(table, level, SHORT_FIRST, SHORT_COUNT)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", help="bench data file (default: $SIGNOFF_DIR/mod_dc.dat)")
+    parser.add_argument("--short", action="store_true", help="the mod_short bench: stage fits only")
+    parser.add_argument("--data", help="bench data file (default: $SIGNOFF_DIR/mod_dc.dat, mod_short.dat)")
     parser.add_argument("--level", type=float, help="input level in full scale (default: $SIGNOFF_LEVEL)")
     args = parser.parse_args(argv)
-    data = args.data or (Path(os.environ["SIGNOFF_DIR"]) / "mod_dc.dat" if "SIGNOFF_DIR" in os.environ else None)
+    name = "mod_short.dat" if args.short else "mod_dc.dat"
+    data = args.data or (Path(os.environ["SIGNOFF_DIR"]) / name if "SIGNOFF_DIR" in os.environ else None)
     level = args.level if args.level is not None else os.environ.get("SIGNOFF_LEVEL")
     if data is None:
         sys.exit("dc_code: no data file: give --data or set SIGNOFF_DIR")
@@ -93,7 +120,7 @@ def main(argv=None):
     except ValueError:
         sys.exit(f"dc_code: input level {level!r} is not a number")
     try:
-        figures, stage_lines = measure(data, level)
+        figures, stage_lines = (measure_short if args.short else measure)(data, level)
     except (BitstreamError, FitError) as error:
         sys.exit(f"dc_code: {error}")
     for name, value in figures.items():

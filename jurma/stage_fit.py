@@ -27,6 +27,7 @@ START = 1e-6
 BITS_PHASE = 8 / 16     # PHI2 rising
 V1_PHASE = 7 / 16       # end of PHI1, holds v1[n]
 V2_PHASE = 15 / 16      # end of PHI2, holds v2[n + 1]
+CHOP_PHASE = 15 / 16    # end of PHI2, the chopper state that clock n integrates with
 
 # STAGE2 BENCH
 # The drive is an ideal stage 1 at 0.62 FS, where v1 and y1 are far from collinear. A stage 2 that
@@ -37,7 +38,7 @@ BENCH_LEVEL = 0.62      # FS
 BENCH_COLUMNS = {"v1p": "v(v1p)", "v1n": "v(v1n)", "v2p": "v(v2p)", "v2n": "v(v2n)",
                  "y1": "v(y1)", "y2": "v(y2)"}
 
-FIGURES = ("a1", "leak1", "stage2_kv", "stage2_ky", "stage2_kd", "leak2", "coefficient",
+FIGURES = ("a1", "leak1", "alternating1", "stage2_kv", "stage2_ky", "stage2_kd", "leak2", "coefficient",
            "code_inverse", "weight_ratio", "residual1", "residual2")
 
 
@@ -49,8 +50,8 @@ class CollinearError(FitError):
     """The record cannot separate two regressors, so that fit is refused."""
 
 
-def _check_record(v1, v2, y1, y2):
-    lengths = {len(v1), len(v2), len(y1), len(y2)}
+def _check_record(v1, v2, y1, y2, chop=None):
+    lengths = {len(v1), len(v2), len(y1), len(y2)} | ({len(chop)} if chop is not None else set())
     if len(lengths) != 1:
         raise FitError(f"V1, V2, y1 and y2 hold different numbers of clocks ({sorted(lengths)})")
     clocks = lengths.pop()
@@ -61,8 +62,8 @@ def _check_record(v1, v2, y1, y2):
             raise FitError(f"{name} holds values that are not numbers")
         if np.max(np.abs(values)) > LARGEST_STATE:
             raise FitError(f"{name} reaches {np.max(np.abs(values)):.3g} FS, which no stage can hold")
-    for name, bits in (("y1", y1), ("y2", y2)):
-        if not np.all(np.isin(bits, (-1.0, 1.0))):
+    for name, bits in (("y1", y1), ("y2", y2), ("chop", chop)):
+        if bits is not None and not np.all(np.isin(bits, (-1.0, 1.0))):
             raise FitError(f"{name} holds values other than +1 and -1")
 
 
@@ -92,6 +93,7 @@ def _solve(target, columns):
     solution = np.linalg.lstsq(design, target, rcond=None)[0]
     residual = target - design @ solution
     weights = dict(zip(columns, solution[:-1]))
+    weights["constant"] = solution[-1]
     return weights, float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -105,27 +107,63 @@ def code_for_gain(gain):
     return int(np.round(linear))
 
 
-def fit(v1, v2, y1, y2, a1=None):
-    """Weights of both stage equations, with v1[n], v2[n], y1[n], y2[n] the state and bits of clock n.
-
-        v1[n+1] = p1 v1[n] - a1 y1[n] + b1
-        v2[n+1] = p2 v2[n] + kv v1[n] - ky y1[n] - kd y2[n] + b2
-
-    A constant input is part of b1. With a1 given, only p1 and b1 are fitted for stage 1.
-    """
-    v1, v2, y1, y2 = (np.asarray(values, dtype=float) for values in (v1, v2, y1, y2))
-    _check_record(v1, v2, y1, y2)
-
-    # STAGE 1
+def _fit_stage1(v1, y1, chop, a1):
+    """Weights of v1[n+1] = p1 v1[n] - a1 y1[n] + r chop[n] + b1; a1 given or fitted."""
     if np.all(y1 == y1[0]):
         raise CollinearError("stage 1: y1 never changes, so the stage is overloaded or stopped")
-    _check_separable({"v1": v1[:-1], "y1": y1[:-1]}, "stage 1")
+    columns = {"v1": v1[:-1], "y1": y1[:-1]}
+    if chop is not None:
+        columns["chop"] = chop[:-1]
+    _check_separable(columns, "stage 1")
+    columns["y1"] = -columns["y1"]
+    target = v1[1:]
     if a1 is None:
-        weights, residual1 = _solve(v1[1:], {"v1": v1[:-1], "y1": -y1[:-1]})
+        weights, residual1 = _solve(target, columns)
         a1 = weights["y1"]
     else:
-        weights, residual1 = _solve(v1[1:] + a1 * y1[:-1], {"v1": v1[:-1]})
-    result = {"a1": float(a1), "leak1": float(1 - weights["v1"])}
+        del columns["y1"]
+        weights, residual1 = _solve(target + a1 * y1[:-1], columns)
+    leak1 = float(1 - weights["v1"])
+    offset1 = float(weights["constant"])
+    return {
+        "a1": float(a1),
+        "leak1": leak1,
+        "alternating1": float(weights.get("chop", 0.0)),
+        "offset1": offset1,
+        # the mean of y1 that a stage in this equation settles to, less its leak's share
+        "mean_y1": (offset1 - leak1 * float(np.mean(v1[:-1]))) / float(a1),
+        "residual1": residual1,
+    }
+
+
+def fit_stage1(v1, y1, chop=None, a1=None):
+    """Stage 1 alone, v1[n+1] = p1 v1[n] - a1 y1[n] + r chop[n] + b1.
+
+    chop[n] is the chopper's state (+1 or -1) while clock n integrates, so r is the alternating
+    step that OTA1's chopped offset leaves; without it the fit has no such term.
+    """
+    v1, y1 = (np.asarray(values, dtype=float) for values in (v1, y1))
+    chop = None if chop is None else np.asarray(chop, dtype=float)
+    _check_record(v1, v1, y1, y1, chop)
+    return _fit_stage1(v1, y1, chop, a1)
+
+
+def fit(v1, v2, y1, y2, a1=None, chop=None):
+    """Weights of both stage equations, with v1[n], v2[n], y1[n], y2[n] the state and bits of clock n.
+
+        v1[n+1] = p1 v1[n] - a1 y1[n] + r chop[n] + b1
+        v2[n+1] = p2 v2[n] + kv v1[n] - ky y1[n] - kd y2[n] + b2
+
+    A constant input is part of b1, and r is fitted only when the chopper's state is given. With a1
+    given, only p1, r and b1 are fitted for stage 1.
+    """
+    v1, v2, y1, y2 = (np.asarray(values, dtype=float) for values in (v1, v2, y1, y2))
+    chop = None if chop is None else np.asarray(chop, dtype=float)
+    _check_record(v1, v2, y1, y2, chop)
+
+    # STAGE 1
+    result = _fit_stage1(v1, y1, chop, a1)
+    a1 = result["a1"]
 
     # STAGE 2
     # A stage 2 held at a rail never toggles y2. Its kd is set to zero, so that the code falls far
@@ -153,11 +191,16 @@ def fit(v1, v2, y1, y2, a1=None):
         "inverse": inverse,
         "code_inverse": code_for_gain(inverse),
         "weight_ratio": ky / kd if kd else None,
-        "residual1": residual1,
         "residual2": residual2,
         "y2_stuck": stuck,
     })
     return result
+
+
+def read_chop(table, column, first, count, start=START, period=PERIOD):
+    """The chopper's state, +1 or -1, at the end of PHI2 of clocks first to first + count - 1."""
+    times = start + (np.arange(first, first + count) + CHOP_PHASE) * period
+    return sample(table, column, times).astype(float)
 
 
 def read_clocks(path_or_table, first, count, columns, start=START, period=PERIOD):

@@ -44,11 +44,15 @@ def write_bench_data(path, level, phi1_garbage=False, vcmi=0.2, **weights):
     moved = phase >= 0.5
     state1 = np.where(valid, np.where(moved, v1[index + 1], v1[index]), 0)
     state2 = np.where(valid, np.where(moved, v2[index + 1], v2[index]), 0)
+    # the chopper changes state as PHI1 falls
+    chop = (clock + (phase >= 0.49)) % 2
     with open(path, "w") as handle:
-        handle.write(" time v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)\n")
-        for t, b1, b2, s1, s2 in zip(time, bits1, bits2, state1, state2):
+        handle.write(" time v(y1) v(y2) v(xmod.vcmi) v(vdda) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)"
+                     " v(xmod.ch)\n")
+        for t, b1, b2, s1, s2, c in zip(time, bits1, bits2, state1, state2, chop):
             handle.write(f" {t:.10e} {VDD * (b1 > 0):.6e} {VDD * (b2 > 0):.6e} {vcmi:.6e} {VDD:.6e}"
-                         f" {0.9 + 0.4 * s1:.6e} {0.9 - 0.4 * s1:.6e} {0.9 + 0.4 * s2:.6e} {0.9 - 0.4 * s2:.6e}\n")
+                         f" {0.9 + 0.4 * s1:.6e} {0.9 - 0.4 * s1:.6e} {0.9 + 0.4 * s2:.6e} {0.9 - 0.4 * s2:.6e}"
+                         f" {VDD * c:.6e}\n")
     return path
 
 
@@ -141,14 +145,47 @@ def test_main_refuses_a_level_that_is_not_a_number(tmp_path, monkeypatch):
 def test_stage_fit_figures_at_both_levels(tmp_path, level):
     data = write_bench_data(tmp_path / "mod_dc.dat", level, kv=0.47, ky=0.24, kd=0.26)
     values = stage_values(dc_code.measure(data, level)[1])
-    assert set(values) == set(FIGURES)
+    assert set(values) == set(FIGURES) | {"fit_error_pct"}
     assert values["a1"] == pytest.approx(0.5, abs=1e-5)
+    assert values["fit_error_pct"] == pytest.approx(0, abs=1e-3)
     assert values["stage2_kv"] == pytest.approx(0.47, abs=1e-5)
     assert values["stage2_ky"] == pytest.approx(0.24, abs=1e-5)
     assert values["stage2_kd"] == pytest.approx(0.26, abs=1e-5)
     assert values["coefficient"] == pytest.approx(0.5 * 0.47 / 0.26, rel=1e-4)
     assert values["weight_ratio"] == pytest.approx(0.24 / 0.26, rel=1e-4)
     assert values["residual2"] < 1e-5
+
+
+def test_fit_error_follows_the_level(tmp_path):
+    data = write_bench_data(tmp_path / "mod_dc.dat", 0.5)
+    values = stage_values(dc_code.measure(data, 0.25)[1])
+    assert values["fit_error_pct"] == pytest.approx(25, abs=1e-3)
+
+
+def test_short_bench_fits_its_own_clocks(tmp_path, capsys):
+    data = write_bench_data(tmp_path / "mod_short.dat", -0.5, kv=0.47, ky=0.24, kd=0.26)
+    dc_code.main(["--short", "--data", str(data), "--level", "-0.5"])
+    values = stage_values(capsys.readouterr().out.splitlines())
+    assert "dc_code" not in values
+    assert values["stage2_kv"] == pytest.approx(0.47, abs=1e-5)
+    assert values["fit_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_short_bench_refuses_a_record_that_ends_early(tmp_path):
+    data = write_bench_data(tmp_path / "mod_short.dat", 0.5)
+    lines = data.read_text().splitlines()
+    end = 1 + int(round((dc_code.START / dc_code.PERIOD + dc_code.SHORT_FIRST + 30) * STEPS))
+    data.write_text("\n".join(lines[:end]) + "\n")
+    with pytest.raises(SystemExit, match="ends at"):
+        dc_code.main(["--short", "--data", str(data), "--level", "0.5"])
+
+
+def test_missing_chopper_column(tmp_path):
+    data = write_bench_data(tmp_path / "mod_dc.dat", 0.5)
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(" ".join(line.split()[:9]) for line in lines) + "\n")
+    with pytest.raises(BitstreamError, match="no column v\\(xmod.ch\\)"):
+        dc_code.measure(data, 0.5)
 
 
 def test_zero_input_prints_one_refusal_and_the_dc_figures(tmp_path, capsys, monkeypatch):

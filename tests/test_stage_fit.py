@@ -86,6 +86,61 @@ def test_levels_that_stage_1_can_be_fitted_at(level):
     assert result["stage2_kv"] == pytest.approx(0.5, abs=1e-6)
 
 
+def chopped_stage1(level, clocks=200, a1=0.5, p1=1.0, alternating=0.0, offset=0.0):
+    """v1[n], y1[n] and the chopper state of stage 1 with a chopped offset step."""
+    chop = np.array([1.0 if n % 2 == 0 else -1.0 for n in range(clocks + 1)])
+    v1 = np.zeros(clocks + 1)
+    y1 = np.zeros(clocks + 1)
+    for n in range(clocks + 1):
+        y1[n] = 1.0 if v1[n] >= 0 else -1.0
+        if n < clocks:
+            v1[n + 1] = p1 * v1[n] + a1 * (level - y1[n]) + alternating * chop[n] + offset
+    return v1[40:], y1[40:], chop[40:]
+
+
+def test_alternating_term_is_recovered_beside_a1_and_leak():
+    v1, y1, chop = chopped_stage1(0.53, a1=0.503, p1=0.9996, alternating=0.004)
+    result = stage_fit.fit_stage1(v1, y1, chop)
+    assert result["a1"] == pytest.approx(0.503, abs=1e-6)
+    assert result["leak1"] == pytest.approx(4e-4, abs=1e-6)
+    assert result["alternating1"] == pytest.approx(0.004, abs=1e-6)
+    assert result["residual1"] < 1e-9
+    # the same record without the chopper's state leaves the step in the residual
+    blind = stage_fit.fit_stage1(v1, y1)
+    assert blind["residual1"] > 1e-3
+
+
+def test_anti_leak_keeps_its_sign():
+    v1, y1, chop = chopped_stage1(0.53, p1=1.002)
+    assert stage_fit.fit_stage1(v1, y1, chop)["leak1"] == pytest.approx(-2e-3, abs=1e-6)
+
+
+def test_mean_y1_gives_the_dc_error_of_an_offset():
+    # an offset step of 0.001 FS a clock moves the mean of y1 by 0.001 / a1
+    v1, y1, chop = chopped_stage1(0.53, a1=0.5, offset=0.001)
+    result = stage_fit.fit_stage1(v1, y1, chop)
+    assert result["mean_y1"] - 0.53 == pytest.approx(0.002, abs=1e-6)
+
+
+def test_mean_y1_with_leak_matches_a_long_record():
+    v1, y1, chop = chopped_stage1(0.53, clocks=20000, p1=0.998, offset=0.001, alternating=0.003)
+    result = stage_fit.fit_stage1(v1[:200], y1[:200], chop[:200])
+    assert result["mean_y1"] == pytest.approx(np.mean(y1), abs=2e-4)
+    assert abs(result["mean_y1"] - 0.532) > 1e-3
+
+
+def test_stuck_chopper_is_refused():
+    v1, y1, _ = chopped_stage1(0.53)
+    with pytest.raises(CollinearError, match="chop is collinear"):
+        stage_fit.fit_stage1(v1, y1, np.ones(len(v1)))
+
+
+def test_chopper_state_of_other_length_is_refused():
+    v1, y1, chop = chopped_stage1(0.53)
+    with pytest.raises(FitError, match="different numbers"):
+        stage_fit.fit_stage1(v1, y1, chop[:-1])
+
+
 # FAULTS
 
 def test_swapped_y1_sign_shows_in_the_ratio():
