@@ -50,7 +50,7 @@ stage2-drive:
 # MAIN JOB
 # the whole modulator at tt for the three input levels
 mod: gmid extract
-	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9
+	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9 --samples 0
 
 # PLOTS
 # generated from the main job's +0.5 FS run and committed with their generator

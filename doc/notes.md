@@ -186,6 +186,18 @@ Failures met while building the first cut, each with its cause and fix.
   switches open and close before its output switches. The same runs then gave +0.07 to +0.13 %FS.
   What is left follows V1 / A at the swap, the pair's gate charge times the virtual-ground error.
 
+- **The chopper made stage 1's integrator grow.** Every `mod_dc` fit of the chopped version gave a
+  stage-1 pole above 1, leak1 from -0.0012 to -0.0026, which un-cancels the first stage's
+  quantization noise (the stage equations lose 2 to 5 dB at -2e-3). CMP1 reset as P1 fell, and its
+  reset kicked V1 and, through Ci1, the summing nodes just as the chopper's input switches opened,
+  so each swap froze a V1-dependent difference into the pair's gate charge. On the new `stage1` bench
+  at tt the chopper as built read -1.98e-3, held still +2.5e-4, toggled as P2 falls +5.1e-4, and with
+  CMP1 clocked from P1D, so that it resets a few ns after the swap, +6.5e-5
+  (doc/runs/stage1_leak_variants.md). CMP1 now takes P1D. It decides as P1D rises, a few gate delays
+  after P1, and resets after the swap, while the summing nodes are cut off from Cs1 and the OTA
+  settles the kick during PHI2. leak1 is +2e-5 to +2.3e-4 at the five corners of that run, so the
+  input pair keeps its size.
+
 ## Phases and comparator
 
 - **Comparator bench voided itself.** With the default reltol and 0.2 ns steps ngspice decided the
