@@ -128,7 +128,7 @@ def _fit_stage1(v1, y1, chop, a1):
     return {
         "a1": float(a1),
         "leak1": leak1,
-        "alternating1": float(weights.get("chop", 0.0)),
+        "alternating1": float(weights["chop"]) if chop is not None else None,
         "offset1": offset1,
         # the mean of y1 that a stage in this equation settles to, less its leak's share
         "mean_y1": (offset1 - leak1 * float(np.mean(v1[:-1]))) / float(a1),
@@ -227,6 +227,8 @@ def printed(result):
     lines = []
     for name in FIGURES:
         value = result[name]
+        if name == "alternating1" and value is None:
+            continue
         if value is None:
             lines.append(f"stage fit: y2 never changes, so stage2_kd is 0 and {name} is unbounded")
         elif name == "code_inverse":

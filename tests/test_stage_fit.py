@@ -276,8 +276,9 @@ def test_bench_main_prints_every_figure(tmp_path, capsys):
     data = write_stage2_data(tmp_path / "stage2.dat", bench_record())
     stage_fit.main(["--data", str(data)])
     printed = capsys.readouterr().out
+    # the bench's stage 1 is an ideal sequence with no chopper, so it has no alternating term
     for name in stage_fit.FIGURES:
-        assert f"\n{name} = " in printed
+        assert (f"\n{name} = " in printed) == (name != "alternating1")
     assert "\na1 = 0.5\n" in printed
 
 
