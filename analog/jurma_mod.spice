@@ -9,7 +9,7 @@ XSC1 INP INN VREFP VREFN VCMI Y1 Y1B A1P A1N V1P V1N P1 P1D P1DB P2 P2D P2DB VDD
 XCH1 A1P A1N G1P G1N O1P O1N V1P V1N CHI CHBI CH CHN CHB CHBN VDDA VSSA jurma_chop
 XCK P1B P1 CHI CHBI CH CHN CHB CHBN VDDA VSSA jurma_chopclk
 XOTA1 G1P G1N O1P O1N CMC1 VCM IB1 P1 P1B P2 P2B VDDA VSSA jurma_ota
-XCMP1 V1P V1N P1 Y1 Y1B VDDA VSSA jurma_comparator
+XCMP1 V1P V1N P1D Y1 Y1B VDDA VSSA jurma_comparator
 
 * STAGE 2
 XSC2 V1P V1N VREFP VREFN VCM VCMI Y1 Y1B Y2 Y2B A2P A2N V2P V2N P1 P1D P1DB P2 P2D P2DB VDDA VSSA jurma_sc2

@@ -57,7 +57,7 @@ XCK p1b p1 chi chbi ch chn chb chbn vdda 0 jurma_chopclk
 XSC1 inp inn vrefp vrefn vcmi y1 y1b a1p a1n v1p v1n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc1
 XCH1 a1p a1n g1p g1n o1p o1n v1p v1n chi chbi ch chn chb chbn vdda 0 jurma_chop
 XOTA1 g1p g1n o1p o1n cmc1 vcm ib1 p1 p1b p2 p2b vdda 0 jurma_ota
-XCMP1 v1p v1n p1 q1 q1b vdda 0 jurma_comparator
+XCMP1 v1p v1n p1d q1 q1b vdda 0 jurma_comparator
 
 * STAGE 2 AS THE LOAD
 XSC2 v1p v1n vrefp vrefn vcm vcmi y1 y1b y2 y2b a2p a2n v2p v2n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc2

@@ -49,7 +49,7 @@ XCMP2 v2p v2n p1 y2 y2b vdda 0 jurma_comparator
 
 * STAGE 1 LOADS
 * CMP1 loads V1 as in the modulator, and OTA1's bias mirror (one XMPD) takes IB1.
-XCMP1 v1p v1n p1 q1 q1b vdda 0 jurma_comparator
+XCMP1 v1p v1n p1d q1 q1b vdda 0 jurma_comparator
 XMIB1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.05 l=2 m=10 mult=10 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ OTA1's XMPD
 
 * STAGE 1 TOP PLATES ON VCMI
