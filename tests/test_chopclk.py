@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,8 +16,6 @@ NETS = ["p1", "p1d", "p2", "chi", "chbi", "ch", "chn", "chb", "chbn"]
 # delays from P1's fall, in the order the chopper clock makes its edges
 NOMINAL = {"in_open": 0.40e-9, "out_open_inverse": 0.60e-9, "out_open": 0.80e-9,
            "in_close": 1.00e-9, "out_close_inverse": 1.15e-9, "out_close": 1.30e-9}
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # WAVEFORMS
