@@ -195,3 +195,79 @@ Cases from the review of the first transistor cut
      - Rows on the existing benches.
      - Rows ``phase_nonoverlap``, ``top_plate_first``, ``comparator_errors`` and
        ``comparator_delay`` at every corner. The crossed corners are recorded in ``doc/runs/``.
+
+Cases from the review of the drawn first integrator
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - 28 whole-modulator runs of 8.5 to 21.6 minutes made up 287 of the sign-off's 360 CPU-minutes,
+       about three hours on a two-core machine, and the model adds to it.
+     - blocks every landing
+     - The locked rows run at tt, ss_cold and ff_hot. ss_hot, ff_cold and the crossings are the
+       project's ``signoff/crossed.toml`` of short benches, with ``mod_short`` holding the stage fits,
+       the summing node and the DC error that the stage-1 fit predicts at ss_hot and ff_cold. The
+       full DC window there and the input common-mode runs that left CI are ``make sweep``. The
+       time-step options were judged against reference runs at reltol 1e-4 and trtol 3.5.
+     - The clean-clone CI run's wall and CPU time in the README. ``make numerics``
+       (doc/runs/numerics.md) and ``make sweep`` (doc/runs/sweep.md).
+   * - D2
+     - Every fit of the chopped version gave stage 1 a pole above 1 (leak1 -0.0012 to -0.0026), which
+       un-cancels the first stage's noise and costs 2 to 5 dB. CMP1 reset as P1 fell, and its kick
+       on V1 and the summing nodes came just as the chopper's input switches opened, so each swap
+       froze a V1-dependent charge.
+     - blocks sndr at ff_cold
+     - CMP1 is clocked from P1D and resets a few ns after the swap. leak1 on ``stage1`` went from
+       -1.98e-3 to +6.5e-5 at tt (doc/runs/stage1_leak_variants.md). The input pair keeps its size,
+       since the leak left is a quarter of the row's bound.
+     - Rows ``stage1_leak`` (``stage1`` at reltol 1e-4, within 6e-4, every corner and crossing, and
+       ``stage1_leak_mismatch`` on 5 samples), ``modulator_leak`` (``mod_dc`` at ±0.5 FS) and
+       ``short_leak`` (``mod_short``), within 1e-3. ``make noise`` reruns OTA1's noise with its
+       chopper held in one state. The partition noise goes into the model.
+   * - D3
+     - The stage-1 fit had no term for the chopper's alternating offset. A one-sigma part leaves about
+       6e-3 FS of residual and moves a1 and c.
+     - the fit rows fail on a real part
+     - The stage-1 fit takes the chopper's state, read at the end of PHI2, as a regressor, and prints
+       its alternating term beside a1 and leak1.
+     - Unit tests recover a planted alternating term with its a1 and leak. Rows ``stage1_a1`` (within
+       1% of 0.5) and ``stage1_residual`` (2e-4 FS) at every corner and crossing and on 5 mismatch
+       samples. Mismatch sample 2 leaves 3.3e-6 FS with the term and 6.6e-3 FS without it.
+   * - D4
+     - The chopper's edge and switch order were checked by nothing. CLK and CLKB swapped at the
+       chopper clock's instance toggled it as P1 rose and still read 8 state changes.
+     - a slip passes
+     - ``chopclk`` runs jurma_mod and times every chopper edge. The first output inverters of the
+       chopper clock are weaker, for 0.1 ns of closing order at ff_cold.
+     - Rows ``chopper_swap_start``, ``chopper_swap_delay``, ``chopper_input_first_open``,
+       ``chopper_input_first_close``, ``chopper_top_plate_margin``, ``chopper_reset_margin`` and
+       ``chopper_p2_margin`` at every corner and crossing. The planted fault ``chopclk_swapped``
+       must fail ``chopper_top_plate_margin``.
+   * - D5
+     - The chopper's input nfets (2/0.15, standard) measure 51 kOhm at 0.85 V at ss_cold, so they cut
+       off during the charge-transfer kick, and the output gates' comment stated a fifth of their
+       resistance.
+     - costs margin on settling
+     - D5_FIX
+     - D5_TEST
+   * - D6
+     - The drawn OTA and chopper are not matched as their comments claim (uneven coupling of the
+       chopper's phases, no dummies at the pair's ends, unmirrored halves, CMFB phases over the pair).
+     - costs offset
+     - Not done here. The OTA is to be drawn again as explicit rows and wires with mirrored halves.
+     - Belongs to the layout work that follows, and is listed in signoff/pending.
+   * - D7
+     - The layout fault covers the unit count only, and two swapped units pass LVS. The OTA script
+       places and routes by rule.
+     - a slip passes
+     - Not done here. The sc1 script is to check each capacitor's units and centroid.
+     - Belongs to the layout work that follows, with a second planted layout fault, and is listed
+       in signoff/pending.

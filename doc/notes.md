@@ -198,6 +198,23 @@ Failures met while building the first cut, each with its cause and fix.
   settles the kick during PHI2. leak1 is +2e-5 to +2.3e-4 at the five corners of that run, so the
   input pair keeps its size.
 
+- **The chopper's order and margins were checked by nothing.** `chopclk` counted state changes
+  only, on the phase generator and chopper clock alone, so CLK and CLKB swapped at the chopper
+  clock's instance toggled the chopper as P1 rose and still read 8. The bench now runs jurma_mod for
+  11 clocks and times every chopper edge against P1's fall, P1D's fall and P2's rise in eight swaps,
+  four each way. The swapped clock (fault `chopclk_swapped`) reads -160 ns of top-plate margin.
+  A run takes about 28 s against 7 s before.
+- **Input switches closed only 0.09 ns ahead at ff_cold.** The output pfets' phase (CHN, CHBN)
+  followed the input phase through one fast inverter, so at ff_cold it crossed mid-rail 0.092 ns
+  after the input phase, against the 0.1 ns that the row asks. The nfets of those inverters (XDANN,
+  XDBNN) are now 1 um instead of 2 um, which gives 0.149 ns at ff_cold. The margin from the swap's
+  last edge to CMP1's reset fell to 0.84 ns at ss_cold_rclow, against 0.5 ns asked
+  (doc/runs/chopclk_corners.txt).
+- **Two traps in ngspice's control language.** Indexing a list variable with `$var[0]` is not
+  0-based and gave the first element twice, so the chopper bench keeps separate variables. A node
+  that is a port of the tested subcircuit takes the top-level name, so the bench's own test drives
+  internal nodes to get the `xmod.*` names.
+
 ## Phases and comparator
 
 - **Comparator bench voided itself.** With the default reltol and 0.2 ns steps ngspice decided the
