@@ -82,9 +82,10 @@ signoff: gmid extract
 
 # RECORDED RUNS
 # results, failures too, are copied into doc/runs/
-step:
-	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --schematic | tee doc/runs/int1_step_ss_cold.txt
-	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot --schematic | tee doc/runs/int1_step_ff_hot.txt
+# int1_step runs on the extracted first integrator, at ss_cold with the summing nodes at their highest
+step: extract
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --at incm=0.8 | tee doc/runs/int1_step_ss_cold_incm_0.8.txt
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot | tee doc/runs/int1_step_ff_hot.txt
 
 noise:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt

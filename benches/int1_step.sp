@@ -11,6 +11,7 @@ JURMA first integrator, largest step in the integration phase
 .param worst = {benign + 1}
 .param hold = 600n
 .param xworst = -0.707
+.param incm = 0.9
 .csparam period = {period}
 .csparam start = {start}
 .csparam worst = {worst}
@@ -32,12 +33,12 @@ Ccm vcm 0 10p
 
 * CTIA MODEL
 * The input steps from zero to xworst in the PHI2 of the last benign clock, so it has settled
-* before clock 46 samples it.
+* before clock 46 samples it. Its common mode is incm.
 .param tinput = {start + (benign - 1) * period + 250n}
-Vip vip_src 0 pwl(0 0 {start} 0.9 {tinput} 0.9 {tinput + 1n} {0.9 + 0.4 * xworst})
+Vip vip_src 0 pwl(0 0 {start} {incm} {tinput} {incm} {tinput + 1n} {incm + 0.4 * xworst})
 Rip vip_src inp 5k
 Cip inp 0 2p
-Vin vin_src 0 pwl(0 0 {start} 0.9 {tinput} 0.9 {tinput + 1n} {0.9 - 0.4 * xworst})
+Vin vin_src 0 pwl(0 0 {start} {incm} {tinput} {incm} {tinput + 1n} {incm - 0.4 * xworst})
 Rin vin_src inn 5k
 Cin inn 0 2p
 
@@ -65,10 +66,14 @@ XPH phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 jurma_phases
 XBIAS ib1 ib2 vcmi vcmi vdda 0 jurma_bias
 
 * STAGE 1
-* CMP1 loads V1 as in the modulator, but y1 comes from the bench.
+* CMP1 loads V1 as in the modulator, but y1 comes from the bench. OTA1 takes its supply through
+* Vota1, which reads its current.
 XSC1 inp inn vrefp vrefn vcmi y1 y1b a1p a1n v1p v1n p1 p1d p1db p2 p2d p2db vdda 0 jurma_sc1
-XOTA1 a1p a1n v1p v1n cmc1 vcm ib1 p1 p1b p2 p2b vdda 0 jurma_ota
-XCMP1 v1p v1n p1 q1 q1b vdda 0 jurma_comparator
+XCH1 a1p a1n g1p g1n o1p o1n v1p v1n chi chbi ch chn chb chbn vdda 0 jurma_chop
+XCK p1b p1 chi chbi ch chn chb chbn vdda 0 jurma_chopclk
+XOTA1 g1p g1n o1p o1n cmc1 vcm ib1 p1 p1b p2 p2b vdda_ota1 0 jurma_ota
+Vota1 vdda vdda_ota1 0
+XCMP1 v1p v1n p1d q1 q1b vdda 0 jurma_comparator
 
 * STAGE 2 AS THE LOAD
 * Stage 2 is complete, so Cs2v samples V1 in PHI1 as in the modulator. It takes y1 from the bench
@@ -91,6 +96,16 @@ Cwib2 ib2 0 20f
 Cwvcmi vcmi 0 20f
 Cwa1p a1p 0 20f
 Cwa1n a1n 0 20f
+Cwg1p g1p 0 20f
+Cwg1n g1n 0 20f
+Cwo1p o1p 0 20f
+Cwo1n o1n 0 20f
+Cwchi chi 0 20f
+Cwchbi chbi 0 20f
+Cwch ch 0 20f
+Cwchb chb 0 20f
+Cwchn chn 0 20f
+Cwchbn chbn 0 20f
 Cwv1p v1p 0 20f
 Cwv1n v1n 0 20f
 Cwq1 q1 0 20f
@@ -123,7 +138,7 @@ Vslope slope_out 0 0
 
 .control
 set num_threads=1
-save v(phi2) v(p2) v(v1p) v(v1n) v(a1p) v(a1n) i(vslope) @m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id]
+save v(phi2) v(p1) v(p2) v(v1p) v(v1n) v(a1p) v(a1n) i(vslope) i(vota1)
 let rise = start + worst * period + 166n
 let stop = rise + hold
 let keep = rise - 2 * period
@@ -132,7 +147,6 @@ tran $&step $&stop $&keep
 
 let half = vdd / 2
 let v1 = v(v1p) - v(v1n)
-let tail = abs(@m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id])
 let failed = 0
 
 * EDGES
@@ -148,11 +162,21 @@ if t_open < 0 | t_rise < rise - 5n
   let failed = 1
 end
 
+* The chopper swaps as P1 falls, a few ns before PHI2 rises, and throws V1 by up to 0.1 V until
+* OTA1 has moved its outputs across. So the level before the step is read before P1 falls.
+let swap_window = rise - 20n
+let t_swap = -1
+meas tran t_swap when v(p1)=$&half fall=1 td=$&swap_window
+let t_before = t_swap - 1n
+if t_swap < swap_window | t_swap > t_rise
+  let failed = 1
+end
+
 * STEP
 let v1_before = 1e3
 let v1_end = 1e3
 let v1_final = 1e3
-meas tran v1_before find v1 at=$&t_rise
+meas tran v1_before find v1 at=$&t_before
 meas tran v1_end find v1 at=$&freeze
 meas tran v1_final find v1 at=$&stop
 let direction = 1
@@ -181,24 +205,25 @@ if t_kick < t_rise | slew <= 0 | slew_end < t_kick | slew_end > freeze
 end
 
 * SUMMING NODES
+* from before the swap, whose kick the chopper's input switches pass as well
 let sum_p_min = 1e3
 let sum_n_min = 1e3
 let sum_p_max = -1e3
 let sum_n_max = -1e3
-meas tran sum_p_min min v(a1p) from=$&t_rise to=$&freeze
-meas tran sum_n_min min v(a1n) from=$&t_rise to=$&freeze
-meas tran sum_p_max max v(a1p) from=$&t_rise to=$&freeze
-meas tran sum_n_max max v(a1n) from=$&t_rise to=$&freeze
+meas tran sum_p_min min v(a1p) from=$&t_before to=$&freeze
+meas tran sum_n_min min v(a1n) from=$&t_before to=$&freeze
+meas tran sum_p_max max v(a1p) from=$&t_before to=$&freeze
+meas tran sum_n_max max v(a1n) from=$&t_before to=$&freeze
 
-* TAIL CURRENT
-let tail_mean = -1
+* OTA1 SUPPLY
+let supply_mean = -1
 let clock_start = rise - period
-meas tran tail_mean avg tail from=$&clock_start to=$&rise
+meas tran supply_mean avg i(vota1) from=$&clock_start to=$&rise
 
 if v1_before > 999 | v1_end > 999 | v1_final > 999 | sum_p_min > 999 | sum_n_min > 999
   let failed = 1
 end
-if sum_p_max < -999 | sum_n_max < -999 | tail_mean < 0
+if sum_p_max < -999 | sum_n_max < -999 | supply_mean < 0
   let failed = 1
 end
 
@@ -210,27 +235,27 @@ if failed > 0.5
 else
   let slew_end_ns = (slew_end - t_rise) * 1e9
   let slew_v_per_us = slew * 1e-6
-  let sum_min_v = sum_p_min
-  if sum_n_min < sum_min_v
-    let sum_min_v = sum_n_min
+  let summing_min = sum_p_min
+  if sum_n_min < summing_min
+    let summing_min = sum_n_min
   end
-  let sum_max_v = sum_p_max
-  if sum_n_max > sum_max_v
-    let sum_max_v = sum_n_max
+  let summing_max = sum_p_max
+  if sum_n_max > summing_max
+    let summing_max = sum_n_max
   end
   let residual_mv = abs(v1_end - v1_final) * 1e3
   let residual_lsb11 = abs(v1_end - v1_final) / 195.3125e-6
   let step_v = v1_final - v1_before
-  let tail_ua = tail_mean * 1e6
+  let ota1_supply_ua = supply_mean * 1e6
   echo "slew_end_ns = $&slew_end_ns"
   echo "slew_v_per_us = $&slew_v_per_us"
-  echo "sum_min_v = $&sum_min_v"
-  echo "sum_max_v = $&sum_max_v"
+  echo "summing_min = $&summing_min"
+  echo "summing_max = $&summing_max"
   echo "residual_mv = $&residual_mv"
   echo "residual_lsb11 = $&residual_lsb11"
   echo "step_v = $&step_v"
   echo "v1_before_v = $&v1_before"
-  echo "tail_ua = $&tail_ua"
+  echo "ota1_supply_ua = $&ota1_supply_ua"
 end
 .endc
 .end
