@@ -133,7 +133,7 @@ def measure(switches, corner, low, high, step):
         data_file = Path(folder) / "switches.dat"
         spice = Path(folder) / "switches.sp"
         spice.write_text(deck(switches, corner, low, high, step, data_file))
-        result = subprocess.run(["ngspice", "-b", str(spice)], capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", spice.name], cwd=folder, capture_output=True, text=True)
         if result.returncode != 0 or not data_file.exists():
             raise SwitchError(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         return resistances(data_file.read_text(), len(switches))
