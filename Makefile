@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := jurma_ota jurma_sc1 jurma_chop
 
-.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step noise clean
+.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step switches noise clean
 
 all: mod
 
@@ -86,6 +86,19 @@ signoff: gmid extract
 step: extract
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --at incm=0.8 | tee doc/runs/int1_step_ss_cold_incm_0.8.txt
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot | tee doc/runs/int1_step_ff_hot.txt
+
+# on-resistance of each kind of switch over the levels it passes, gates fully driven
+SWITCHES := chop_input=nfet_01v8_lvt:8/0.15x2 \
+	former_chop_input=nfet_01v8:2/0.15 \
+	chop_output=nfet_01v8_lvt:4/0.15x2+pfet_01v8_lvt:4/0.35x4 \
+	sc1_sampling=nfet_01v8_lvt:4/0.15+pfet_01v8_lvt:8/0.35 \
+	top_plate=nfet_01v8:4/0.15 \
+	top_plate_vcmi=nfet_01v8:2/0.5 \
+	sc2_reference=nfet_01v8_lvt:2/0.15+pfet_01v8_lvt:4/0.35
+
+switches:
+	$(PYTHON) scripts/switch_resistance.py --corner ss_cold --from -0.1 --to 1.4 $(SWITCHES) | tee doc/runs/switch_resistance_ss_cold.txt
+	$(PYTHON) scripts/switch_resistance.py --corner tt --from -0.1 --to 1.4 $(SWITCHES) | tee doc/runs/switch_resistance_tt.txt
 
 noise:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt

@@ -9,20 +9,21 @@ XCIP AN OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8 mult=8 $ Ci1 1.6 pF, t
 XCIN AP OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=8 mult=8 $ Ci1 1.6 pF
 
 * INPUT SAMPLING, LATE PHASE
-* lvt gates pass 0.5 to 1.3 V at ss, -40 C, 1.7 V; 4/0.15 and 8/0.35 give about 0.4 kOhm
-XSIPN INP P1D BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron 10x below the CTIA's 5 kOhm
+* lvt gates pass 0.4 to 1.4 V at ss, -40 C, 1.7 V. 4/0.15 and 8/0.35 measure 0.26 kOhm at 0.45 V,
+* 2.2 kOhm at 0.9 to 0.95 V and 0.8 kOhm at 1.3 V there, and at most 0.96 kOhm at tt.
+XSIPN INP P1D BOTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at worst under half the CTIA's 5 kOhm
 XSIPP INP P1DB BOTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet_lvt L floor 0.35 um, 2x width for mobility
 XSINN INN P1D BOTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSIPN
 XSINP INN P1DB BOTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XSIPP
 
 * TOP PLATES TO VCMI, EARLY PHASE
 * standard nfet with L 0.5 so the summing-node kick below ground leaks little through it
-XTCP TOPP P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 V overdrive, tau 2 ns with Cs1
+XTCP TOPP P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.7 kOhm at 0.45 V at ss_cold, tau 1.3 ns with Cs1
 XTCN TOPN P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XTCP
 
 * TOP PLATES TO THE SUMMING NODES, EARLY PHASE
 * Cs1 on INP feeds AN, whose Ci1 goes to OUTP, so V1 = OUTP - OUTN follows INP - INN
-XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 kOhm, well inside the OTA loop's 10 ns tau
+XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.34 kOhm at 0.45 V but 2.1 kOhm at 0.75 V at ss_cold, against the OTA loop's 10 ns tau
 XTSN TOPN P2 AP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XTSP
 
 * DAC SELECT GATES

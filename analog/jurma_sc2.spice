@@ -35,7 +35,7 @@ XMDNP VCM P1DB BDN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * TOP PLATES
 XTCP TOPP P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.5 as in stage 1, 800 fF of top plates
 XTCN TOPN P1 VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XTCP
-XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 kOhm inside the OTA2 loop
+XTSP TOPP P2 AN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inside the OTA2 loop, 0.34 kOhm at 0.45 V but 2.1 kOhm at 0.75 V at ss_cold
 XTSN TOPN P2 AP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XTSP
 
 * DAC SELECT GATES
@@ -50,7 +50,7 @@ XIY2D Y2D Y2DB VDDA VSSA jurma_inv
 
 * REFERENCE SWITCHES, LATE PHASE
 * Y high puts VREFP on the P side, which lowers OUTP, the same sense as stage 1
-XYPPN VREFP Y1U BYP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 fF through 0.8 kOhm, 1.6 ns
+XYPPN VREFP Y1U BYP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XYPPP 0.62 kOhm at VREFN and 1.7 kOhm at VREFP at ss_cold, 0.34 ns with 200 fF
 XYPPP VREFP Y1UB BYP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VREFP at 1.3 V needs the pfet
 XYNPN VREFN Y1D BYP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XYPPN
 XYNPP VREFN Y1DB BYP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XYPPP

@@ -35,7 +35,8 @@ CWIB1 IB1 VSSA 20f
 CWIB2 IB2 VSSA 20f
 
 * Stage 1 top plates, Cs1 of both sides
-* The bottom plates reach the CTIA model through the 0.4 kOhm sampling gates.
+* The bottom plates reach the CTIA model through 400 Ohm for the sampling gates, which measure
+* 0.56 kOhm at 0.9 V at tt and 2.2 kOhm at ss_cold.
 XT1P top1p P VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT1N top1n P VCMI VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1P top1p bot1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=4 mult=4
