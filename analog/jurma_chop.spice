@@ -1,16 +1,21 @@
 .subckt jurma_chop AP AN GP GN OP ON VP VN CHI CHBI CH CHN CHB CHBN VDDA VSSA
 
 * INPUT CHOPPER
-* CHI high: GP from AP and GN from AN. CHBI high: crossed. The summing nodes sit at 0.3 to 0.5 V, so
-* plain nfets pass them, and the pair's gates draw no DC current.
-XIAP GP CHI AP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 kOhm into the pair's 0.5 pF, pole near 500 MHz
-XIAN GN CHI AN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XIAP
-XIBP GP CHBI AN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XIAP, same size so the feedthrough of CHI and CHBI cancels
-XIBN GN CHBI AP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XIAP
+* CHI high: GP from AP and GN from AN. CHBI high: crossed. The charge-transfer kick lifts the
+* summing nodes to 0.77 V at ss_cold with INCM 0.8 V, where a standard nfet is cut off (5.5 kOhm at
+* 0.75 V, 45 kOhm at 0.85 V at ss, -40 C, 1.7 V), so the switches are lvt. They stay under 1 kOhm up
+* to 0.89 V there, and the pair's gates draw no DC current. Each one moves 26 fC of gate charge per
+* edge at ss_cold, eight times the standard 2/0.15 nfet, which the opposite phase's edge cancels
+* only as far as the switches match.
+XIAP GP CHI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fingers of 8 um, 0.06 kOhm at 0.45 V, 0.19 kOhm at 0.77 V, 0.45 kOhm at 0.85 V at ss_cold
+XIAN GN CHI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP
+XIBP GP CHBI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP, same size so the feedthrough of CHI and CHBI cancels
+XIBN GN CHBI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP
 
 * OUTPUT CHOPPER
 * V1 swings 0.56 to 1.24 V a side, so each switch is an lvt transmission gate. It sits inside the
-* integrator loop and is sized for about 0.2 kOhm, a pole near 400 MHz with the integrator load.
+* integrator loop. At ss, -40 C, 1.7 V it measures 0.13 kOhm at 0.45 V but 1.1 kOhm at 0.9 to 0.95 V,
+* where V1 rests, against 0.29 kOhm at 0.9 V at tt.
 * Each pfet takes the inverse of its own phase (CHN, CHBN), so that in the gap between the phases
 * every switch is open.
 XOAPN VP CH OP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fingers of 4 um, twice the sampling gates of stage 1

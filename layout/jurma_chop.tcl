@@ -15,12 +15,12 @@ proc tap {kind x y1 y2} {
     rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
-# The pfets are 4 fingers of 4 um with their gate contacts below, the output nfets 2 separate
-# fingers of 4 um each. Two fingers of l = 0.15 um in one generated nfet get their gate
-# contacts alternately above and below, which this row has no room to wire.
+# The pfets are 4 fingers of 4 um with their gate contacts below, the nfets 2 separate fingers
+# each, of 4 um at the output and 8 um at the input. Two fingers of l = 0.15 um in one generated
+# nfet get their gate contacts alternately above and below, which these rows have no room to wire.
 set pfet [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 4 guard 0 topc 0 botc 1]
 set outputNfet [generate sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
-set inputNfet [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0]
+set inputNfet [generate sky130_fd_pr__nfet_01v8_lvt w 8 l 0.15 nf 1 guard 0 topc 1 botc 0]
 
 # FLOOR PLAN
 # Four columns, P side left and N side mirrored right. Top to bottom: the output pfets in their
@@ -55,8 +55,8 @@ proc inputGateY {net} {
 }
 
 set inputPadY [expr {[inputGateY CHI] - $clearance}]
-set inputY [expr {$inputPadY - 1.275}]
-set inputTrack [expr {$inputY - 1.0 - $clearance}]
+set inputY [expr {$inputPadY - 4.275}]
+set inputTrack [expr {$inputY - 4.0 - $clearance}]
 proc inputTrunkY {k} { global inputTrack trackPitch; return [expr {$inputTrack - $k * $trackPitch}] }
 
 set tapX 7.5
@@ -129,20 +129,48 @@ for {set c 0} {$c < 4} {incr c} {
 }
 
 # INPUT SWITCHES
+# Each switch has its G net on the outer strips and its A net on the inner ones. The halves are
+# mirrored, so the left tracks hold GP, AP, AN and the right ones GN, AN, AP, and AP and AN
+# cross at the axis.
 set inputNames {XIAP XIBP XIBN XIAN}
-set inputStrips {{AP GP} {GP AN} {AP GN} {GN AN}}
+set inputStrips {{GP AP} {GP AN} {GN AP} {GN AN}}
 set inputGates {CHI CHBI CHBI CHI}
-set inputTracks {AP 0 GP 1 GN 1 AN 2} ;# ordered as the output rows
+set inputTracks(L) {GP 0 AP 1 AN 2}
+set inputTracks(R) {GN 0 AN 1 AP 2}
 for {set c 0} {$c < 4} {incr c} {
     set x [lindex $columnX $c]
-    place $inputNfet [lindex $inputNames $c] $x [expr {$inputY + 0.155}]
-    foreach dx {-0.22 0.22} net [lindex $inputStrips $c] {
-        riser [expr {$x + $dx}] [expr {$inputY - 0.9}] [inputTrunkY [dict get $inputTracks $net]] I,$net
+    set half [expr {$c < 2 ? "L" : "R"}]
+    set name [lindex $inputNames $c]
+    lassign [lindex $inputStrips $c] outer inner
+    foreach finger {0 1} side {-1 1} {
+        set xf [expr {$x + 0.7 * $side}]
+        place $inputNfet ${name}_$finger $xf [expr {$inputY + 0.155}]
+        riser [expr {$xf + 0.22 * $side}] [expr {$inputY - 3.9}] \
+            [inputTrunkY [dict get $inputTracks($half) $outer]] I$half,$outer
+        riser [expr {$xf - 0.22 * $side}] [expr {$inputY - 3.9}] \
+            [inputTrunkY [dict get $inputTracks($half) $inner]] I$half,$inner
     }
     set gate [lindex $inputGates $c]
+    hbar metal1 [expr {$x - 0.845}] [expr {$x + 0.845}] $inputPadY 0.23
     vbar metal1 $x $inputPadY [inputGateY $gate] 0.26
     via1 $x [inputGateY $gate]
 }
+
+# AP crosses on metal3 at the axis, AN on metal1 beside it
+set crossing 0.6
+via2 0 [inputTrunkY 1]
+via2 0 [inputTrunkY 2]
+vbar metal3 0 [expr {[inputTrunkY 2] - 0.2}] [expr {[inputTrunkY 1] + 0.2}] 0.4
+reach IL,AP 0
+reach IR,AP 0
+set crossingY [expr {([inputTrunkY 1] + [inputTrunkY 2]) / 2.0}]
+via1 [expr {-$crossing}] [inputTrunkY 2]
+via1 $crossing [inputTrunkY 1]
+vbar metal1 [expr {-$crossing}] [inputTrunkY 2] $crossingY 0.26
+hbar metal1 [expr {-$crossing - 0.13}] [expr {$crossing + 0.13}] $crossingY 0.23
+vbar metal1 $crossing $crossingY [inputTrunkY 1] 0.26
+reach IL,AN [expr {-$crossing}]
+reach IR,AN $crossing
 
 # WELL AND TAPS
 rect nwell [expr {-$tapX - 0.45}] [expr {$pfetY - 2.55}] [expr {$tapX + 0.45}] [expr {$pfetY + 2.4}]
@@ -153,8 +181,8 @@ foreach x [list [expr {-$tapX}] $tapX] {
     tap N $x [expr {$pfetY - 2.0}] [expr {$pfetY + 2.0}]
     vbar metal1 $x [expr {$pfetY + 1.9}] $vddaY 0.23
     via1 $x $vddaY
-    tap P $x [expr {$inputY - 1.0}] [expr {$outputY + 2.0}]
-    vbar metal1 $x [expr {$inputY - 0.9}] $vssaY 0.23
+    tap P $x [expr {$inputY - 4.0}] [expr {$outputY + 2.0}]
+    vbar metal1 $x [expr {$inputY - 3.9}] $vssaY 0.23
     via1 $x $vssaY
     via1 $x $shieldY
 }
@@ -182,10 +210,11 @@ foreach {net x} [list \
 foreach {key y} [list \
         P,OP [pfetTrunkY 0] P,VP [pfetTrunkY 1] P,VN [pfetTrunkY 1] P,ON [pfetTrunkY 2] \
         N,ON [outputTrunkY 0] N,VP [outputTrunkY 1] N,VN [outputTrunkY 1] N,OP [outputTrunkY 2] \
-        I,AP [inputTrunkY 0] I,GP [inputTrunkY 1] I,GN [inputTrunkY 1] I,AN [inputTrunkY 2]] {
+        IL,GP [inputTrunkY 0] IL,AP [inputTrunkY 1] IL,AN [inputTrunkY 2] \
+        IR,GN [inputTrunkY 0] IR,AN [inputTrunkY 1] IR,AP [inputTrunkY 2]] {
     lassign $span($key) low high
-    if {$key eq "I,GP" || $key eq "I,AP"} { set low [expr {-$edge}] }
-    if {$key eq "I,GN" || $key eq "I,AN"} { set high $edge }
+    if {$key eq "IL,GP" || $key eq "IL,AP"} { set low [expr {-$edge}] }
+    if {$key eq "IR,GN" || $key eq "IR,AN"} { set high $edge }
     hbar metal2 [expr {$low - 0.2}] [expr {$high + 0.2}] $y $trunkWidth
 }
 
@@ -209,10 +238,10 @@ foreach net {CHN CHBN CHB CH} {
 foreach net {CHBI CHI} {
     pin $net metal2 [expr {-$edge}] [inputGateY $net]
 }
-pin GP metal2 [expr {-$edge}] [inputTrunkY 1]
-pin AP metal2 [expr {-$edge}] [inputTrunkY 0]
-pin GN metal2 $edge [inputTrunkY 1]
-pin AN metal2 $edge [inputTrunkY 2]
+pin GP metal2 [expr {-$edge}] [inputTrunkY 0]
+pin AP metal2 [expr {-$edge}] [inputTrunkY 1]
+pin GN metal2 $edge [inputTrunkY 0]
+pin AN metal2 $edge [inputTrunkY 1]
 pin VDDA metal2 0 $vddaY
 pin VSSA metal2 0 $vssaY
 
