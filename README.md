@@ -77,11 +77,12 @@ ff_cold `mod_dc` runs a fifth to a quarter shorter (13 to 15 minutes against 17 
 residuals fell to about half (stage 2 at tt 0.9e-4 FS against 1.8e-4), since stage 2 has longer to
 settle (doc/notes.md).
 
-Two recorded runs sit outside the sign-off rows, on the schematic of an earlier version without the
-chopper, and their output is kept in `doc/runs/`. The first integrator's largest step (`make step`)
-slews for 46 ns at ss_cold and leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band
-noise from `.noise` (`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part
-of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later.
+Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The
+first integrator's largest step (`make step`, extracted cells with OTA1 in its chopper) slews for
+50 ns at ss_cold with INCM 0.8 V, keeps the summing nodes within 0.17 to 0.77 V and leaves a residual
+of 0.011 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise` (`make noise`, on the schematic
+of an earlier version without the chopper) is 15.5 uV at tt, mostly sink flicker, with a sampled
+thermal part of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod

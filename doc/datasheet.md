@@ -74,12 +74,13 @@ the previous version (doc/runs/ota1_offset_attempts.md).
 |---|---|---|---|---|---|
 | `jurma_ota` | 155.8 x 72.8 um | 11,343 um2 | 0, 0 | match, 42 devices | 1,194 fF |
 | `jurma_sc1` | 130.6 x 116.3 um | 15,180 um2 | 0, 0 | match, 32 devices | 643 fF |
-| `jurma_chop` | 19.8 x 22.9 um | 453 um2 | 0, 0 | match, 12 devices | 78 fF |
+| `jurma_chop` | 19.8 x 28.9 um | 572 um2 | 0, 0 | match, 12 devices | 95 fF |
 
 Sizes and wiring capacitance are from `signoff/first_integrator.toml`. About 10 fF of the extracted
 capacitance of each MIM unit lies between its own plates, 5% on Cs1 and Ci1 alike, so the 2:1 ratio
-holds. The chopper's two sides are mirrored, and their extracted nets differ by under 0.1 fF
-(VP 16.4 and VN 16.4 fF, OP 15.9 and ON 15.8 fF).
+holds. The chopper's two sides are mirrored, with AP and AN crossing at the axis, and their
+extracted nets differ by under 0.1 fF (VP 16.4 and VN 16.4 fF, OP 15.9 and ON 15.8 fF, AP 9.67 and
+AN 9.63 fF, GP and GN 9.46 fF).
 
 ## Blocks
 
@@ -91,7 +92,7 @@ holds. The chopper's two sides are mirrored, and their extracted nets differ by 
 | `jurma_comparator` | StrongARM latch, lvt input pair of 3/0.5 um, NAND SR latch | 0.35 uA each |
 | `jurma_bias` | beta multiplier on res_high_po, start-up, OTA reference sinks of 10 and 7 uA, VCMI divider (2/8 VDDA) and buffer | 40 uA with the sinks |
 | `jurma_phases` | early phases gated on the other late phase through 2 um long inverters, RC delay lines of res_high_po and MIM on the falling edges of the late phases, which rise with the early ones | 7.5 uA |
-| `jurma_chop` | OTA1's chopper: nfet switches at its inputs, lvt transmission gates at its outputs | |
+| `jurma_chop` | OTA1's chopper: lvt nfet switches at its inputs, lvt transmission gates at its outputs | |
 | `jurma_chopclk` | toggle flip-flop on the falling edge of P1, non-overlapping input and output phases and their drivers | |
 | `jurma_nand2`, `jurma_inv` | DAC select gates | |
 
