@@ -88,7 +88,7 @@ step: extract
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot | tee doc/runs/int1_step_ff_hot.txt
 
 # on-resistance of each kind of switch over the levels it passes, gates fully driven
-SWITCHES := chop_input=nfet_01v8_lvt:8/0.15x2 \
+SWITCHES := chop_input=nfet_01v8_lvt:4/0.15 \
 	former_chop_input=nfet_01v8:2/0.15 \
 	chop_output=nfet_01v8_lvt:4/0.15x2+pfet_01v8_lvt:4/0.35x4 \
 	sc1_sampling=nfet_01v8_lvt:4/0.15+pfet_01v8_lvt:8/0.35 \

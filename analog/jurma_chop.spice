@@ -3,14 +3,14 @@
 * INPUT CHOPPER
 * CHI high: GP from AP and GN from AN. CHBI high: crossed. The charge-transfer kick lifts the
 * summing nodes to 0.77 V at ss_cold with INCM 0.8 V, where a standard nfet is cut off (5.5 kOhm at
-* 0.75 V, 45 kOhm at 0.85 V at ss, -40 C, 1.7 V), so the switches are lvt. They stay under 1 kOhm up
-* to 0.89 V there, and the pair's gates draw no DC current. Each one moves 26 fC of gate charge per
-* edge at ss_cold, eight times the standard 2/0.15 nfet, which the opposite phase's edge cancels
-* only as far as the switches match.
-XIAP GP CHI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fingers of 8 um, 0.06 kOhm at 0.45 V, 0.19 kOhm at 0.77 V, 0.45 kOhm at 0.85 V at ss_cold
-XIAN GN CHI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP
-XIBP GP CHBI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP, same size so the feedthrough of CHI and CHBI cancels
-XIBN GN CHBI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XIAP
+* 0.75 V, 45 kOhm at 0.85 V at ss, -40 C, 1.7 V), so the switches are lvt, and the pair's gates
+* draw no DC current. The stage-1 leak holds them to 4 um, because it grows by about 1e-4 per um
+* of width at tt (6.3e-4 at 8 um, 1.6e-3 at 16 um). Each one moves 6.4 fC of gate charge per edge
+* at ss_cold, twice the standard 2/0.15 nfet.
+XIAP GP CHI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.26 kOhm at 0.45 V, 0.87 kOhm at 0.77 V, 2.2 kOhm at 0.85 V at ss_cold
+XIAN GN CHI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XIAP
+XIBP GP CHBI AN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XIAP, same size so the feedthrough of CHI and CHBI cancels
+XIBN GN CHBI AP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XIAP
 
 * OUTPUT CHOPPER
 * V1 swings 0.56 to 1.24 V a side, so each switch is an lvt transmission gate. It sits inside the

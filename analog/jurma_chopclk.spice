@@ -28,7 +28,7 @@ XFSP SA CLK SK VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * are quiet, before the output swap kicks them through Ci1.
 XNAP1 NA SA VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=6.7 ps=6.7 $ series pair, four times the nfet
 XNAP2 CHI CHB NA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=6.7 ps=6.7 $ as XNAP1
-XNAN1 CHI SA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 55 fF of input switch gates and wire, 0.7 ns from 10 to 90% at ss_cold
+XNAN1 CHI SA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 30 fF of input switch gates and wire in about 0.5 ns
 XNAN2 CHI CHB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNAN1
 XDANN CHN CHI VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weaker than the pfet, so that CHN falls (output pfets close) 0.1 ns or more after CHI has closed the input switches at ff_cold
 XDANP CHN CHI VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ns edge into the 100 fF of four pfet gates as the input switches open

@@ -15,12 +15,12 @@ proc tap {kind x y1 y2} {
     rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
-# The pfets are 4 fingers of 4 um with their gate contacts below, the nfets 2 separate fingers
-# each, of 4 um at the output and 8 um at the input. Two fingers of l = 0.15 um in one generated
-# nfet get their gate contacts alternately above and below, which these rows have no room to wire.
+# The pfets are 4 fingers of 4 um with their gate contacts below. The nfets are separate fingers
+# of 4 um, two for each output switch and one for each input switch. Two fingers of l = 0.15 um in
+# one generated nfet get their gate contacts alternately above and below, which these rows have no
+# room to wire.
 set pfet [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 4 guard 0 topc 0 botc 1]
-set outputNfet [generate sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
-set inputNfet [generate sky130_fd_pr__nfet_01v8_lvt w 8 l 0.15 nf 1 guard 0 topc 1 botc 0]
+set nfet [generate sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
 
 # FLOOR PLAN
 # Four columns, P side left and N side mirrored right. Top to bottom: the output pfets in their
@@ -55,8 +55,8 @@ proc inputGateY {net} {
 }
 
 set inputPadY [expr {[inputGateY CHI] - $clearance}]
-set inputY [expr {$inputPadY - 4.275}]
-set inputTrack [expr {$inputY - 4.0 - $clearance}]
+set inputY [expr {$inputPadY - 2.275}]
+set inputTrack [expr {$inputY - 2.0 - $clearance}]
 proc inputTrunkY {k} { global inputTrack trackPitch; return [expr {$inputTrack - $k * $trackPitch}] }
 
 set tapX 7.5
@@ -118,7 +118,7 @@ for {set c 0} {$c < 4} {incr c} {
     set name [lindex $nfetNames $c]
     foreach finger {0 1} side {-1 1} {
         set xf [expr {$x + 0.7 * $side}]
-        place $outputNfet ${name}_$finger $xf [expr {$outputY + 0.155}]
+        place $nfet ${name}_$finger $xf [expr {$outputY + 0.155}]
         riser [expr {$xf + 0.22 * $side}] [expr {$outputY - 1.9}] [outputTrunkY [dict get $nfetTracks $v]] N,$v
         riser [expr {$xf - 0.22 * $side}] [expr {$outputY - 1.9}] [outputTrunkY [dict get $nfetTracks $o]] N,$o
     }
@@ -129,29 +129,22 @@ for {set c 0} {$c < 4} {incr c} {
 }
 
 # INPUT SWITCHES
-# Each switch has its G net on the outer strips and its A net on the inner ones. The halves are
-# mirrored, so the left tracks hold GP, AP, AN and the right ones GN, AN, AP, and AP and AN
-# cross at the axis.
+# The halves are mirrored, so the left tracks hold GP, AP, AN and the right ones GN, AN, AP, and
+# AP and AN cross at the axis.
 set inputNames {XIAP XIBP XIBN XIAN}
-set inputStrips {{GP AP} {GP AN} {GN AP} {GN AN}}
+set inputStrips {{AP GP} {GP AN} {AP GN} {GN AN}}
 set inputGates {CHI CHBI CHBI CHI}
 set inputTracks(L) {GP 0 AP 1 AN 2}
 set inputTracks(R) {GN 0 AN 1 AP 2}
 for {set c 0} {$c < 4} {incr c} {
     set x [lindex $columnX $c]
     set half [expr {$c < 2 ? "L" : "R"}]
-    set name [lindex $inputNames $c]
-    lassign [lindex $inputStrips $c] outer inner
-    foreach finger {0 1} side {-1 1} {
-        set xf [expr {$x + 0.7 * $side}]
-        place $inputNfet ${name}_$finger $xf [expr {$inputY + 0.155}]
-        riser [expr {$xf + 0.22 * $side}] [expr {$inputY - 3.9}] \
-            [inputTrunkY [dict get $inputTracks($half) $outer]] I$half,$outer
-        riser [expr {$xf - 0.22 * $side}] [expr {$inputY - 3.9}] \
-            [inputTrunkY [dict get $inputTracks($half) $inner]] I$half,$inner
+    place $nfet [lindex $inputNames $c] $x [expr {$inputY + 0.155}]
+    foreach dx {-0.22 0.22} net [lindex $inputStrips $c] {
+        riser [expr {$x + $dx}] [expr {$inputY - 1.9}] \
+            [inputTrunkY [dict get $inputTracks($half) $net]] I$half,$net
     }
     set gate [lindex $inputGates $c]
-    hbar metal1 [expr {$x - 0.845}] [expr {$x + 0.845}] $inputPadY 0.23
     vbar metal1 $x $inputPadY [inputGateY $gate] 0.26
     via1 $x [inputGateY $gate]
 }
@@ -181,8 +174,8 @@ foreach x [list [expr {-$tapX}] $tapX] {
     tap N $x [expr {$pfetY - 2.0}] [expr {$pfetY + 2.0}]
     vbar metal1 $x [expr {$pfetY + 1.9}] $vddaY 0.23
     via1 $x $vddaY
-    tap P $x [expr {$inputY - 4.0}] [expr {$outputY + 2.0}]
-    vbar metal1 $x [expr {$inputY - 3.9}] $vssaY 0.23
+    tap P $x [expr {$inputY - 2.0}] [expr {$outputY + 2.0}]
+    vbar metal1 $x [expr {$inputY - 1.9}] $vssaY 0.23
     via1 $x $vssaY
     via1 $x $shieldY
 }

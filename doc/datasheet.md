@@ -74,13 +74,13 @@ the previous version (doc/runs/ota1_offset_attempts.md).
 |---|---|---|---|---|---|
 | `jurma_ota` | 155.8 x 72.8 um | 11,343 um2 | 0, 0 | match, 42 devices | 1,194 fF |
 | `jurma_sc1` | 130.6 x 116.3 um | 15,180 um2 | 0, 0 | match, 32 devices | 643 fF |
-| `jurma_chop` | 19.8 x 28.9 um | 572 um2 | 0, 0 | match, 12 devices | 95 fF |
+| `jurma_chop` | 19.8 x 24.9 um | 493 um2 | 0, 0 | match, 12 devices | 80 fF |
 
 Sizes and wiring capacitance are from `signoff/first_integrator.toml`. About 10 fF of the extracted
 capacitance of each MIM unit lies between its own plates, 5% on Cs1 and Ci1 alike, so the 2:1 ratio
 holds. The chopper's two sides are mirrored, with AP and AN crossing at the axis, and their
-extracted nets differ by under 0.1 fF (VP 16.4 and VN 16.4 fF, OP 15.9 and ON 15.8 fF, AP 9.67 and
-AN 9.63 fF, GP and GN 9.46 fF).
+extracted nets differ by under 0.1 fF (VP 16.4 and VN 16.4 fF, OP 15.9 and ON 15.8 fF, AP 4.67 and
+AN 4.63 fF, GP and GN 3.24 fF).
 
 ## Blocks
 
