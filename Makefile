@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := jurma_ota jurma_sc1 jurma_chop
 
-.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step noise clean
+.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step noise numerics sweep clean
 
 all: mod
 
@@ -89,6 +89,10 @@ step:
 noise:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt
 	$(SIGNOFF) sim $(CONFIG) ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
+
+# mod_dc at tt and ff_cold against a reference at tight tolerances, once for each time-step option
+numerics: gmid extract
+	PYTHONPATH=. $(PYTHON) -m jurma.numerics --jobs 3
 
 clean:
 	rm -rf build
