@@ -86,13 +86,19 @@ step:
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --schematic | tee doc/runs/int1_step_ss_cold.txt
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot --schematic | tee doc/runs/int1_step_ff_hot.txt
 
+# ss_hot is a corner of the crossed configuration only
 noise:
 	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
+	$(SIGNOFF) sim signoff/crossed.toml ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
 
 # mod_dc at tt and ff_cold against a reference at tight tolerances, once for each time-step option
 numerics: gmid extract
 	PYTHONPATH=. $(PYTHON) -m jurma.numerics --jobs 3
+
+# mod_dc at ss_hot and ff_cold over the DC window, and at ss_cold and ff_hot at both input
+# common-mode ends; SWEEP_RUNS picks some runs by name, for example ss_hot_level_0.5
+sweep: gmid extract
+	PYTHONPATH=. $(PYTHON) -m jurma.sweep --jobs 3 $(if $(SWEEP_RUNS),--only $(SWEEP_RUNS) --record build/sweep/sweep.md)
 
 clean:
 	rm -rf build

@@ -12,6 +12,9 @@ from pathlib import Path
 
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+LOG_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s+=\s+(\S+)")
+ELIDED = re.compile(r" and \d+ more$")
+LOGS = ("run.log", "post.log")
 
 # Options that set the time step or the convergence test. A run must carry exactly the ones asked of it.
 STEP_OPTIONS = ("reltol", "abstol", "vntol", "chgtol", "trtol", "bypass", "method", "maxord", "itl4")
@@ -45,12 +48,31 @@ def parse_printed(text, bench):
         if not line.startswith(prefix) or ": " not in line:
             continue
         name, rest = line[len(prefix):].split(": ", 1)
+        rest = ELIDED.sub("", rest)
         matches = [FIGURE.match(item) for item in rest.split(", ")]
         if all(matches):
             runs[name] = {match.group(1): match.group(2) for match in matches}
         else:
             runs[name] = rest
     return runs
+
+
+def logged_figures(folder):
+    """Figures that a run's deck and post script printed as 'name = value', in full precision.
+
+    signoff sim shortens its own line after some thirty figures, so the run folder's logs are read
+    as well. A name printed twice with different values is kept as a range, which is no number.
+    """
+    values = {}
+    for log in LOGS:
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text().splitlines():
+            match = LOG_FIGURE.match(line)
+            if match:
+                values.setdefault(match.group(1), []).append(match.group(2))
+    return {name: texts[0] if len(set(texts)) == 1 else f"{texts[0]}..{texts[-1]}" for name, texts in values.items()}
 
 
 def figure(run, name):
@@ -151,15 +173,18 @@ def collect(run, root):
                        f"last saying {last!r}; see {log}")
     elif isinstance(printed[0], str):
         run.failure = printed[0]
-    else:
-        run.figures = printed[0]
-        if account["exit"] != 0:
-            run.failure = f"signoff sim exited {account['exit']}; see {log}"
-    if run.options is not None and not run.failure:
-        try:
-            check_options((run_folder(root / run.name, run) / "run.sp").read_text(), run.options)
-        except (RunError, OSError) as error:
-            run.failure = f"options not applied: {error}"
+    elif account["exit"] != 0:
+        run.failure = f"signoff sim exited {account['exit']}; see {log}"
+    if run.failure:
+        return run
+    try:
+        folder = run_folder(root / run.name, run)
+        if run.options is not None:
+            check_options((folder / "run.sp").read_text(), run.options)
+    except (RunError, OSError) as error:
+        run.failure = f"options not applied: {error}" if run.options is not None else str(error)
+        return run
+    run.figures = dict(printed[0], **logged_figures(folder))
     return run
 
 
