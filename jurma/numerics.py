@@ -193,7 +193,10 @@ def main(argv=None):
     try:
         if args.rewrite:
             for run in runs:
-                collect(run, root)
+                try:
+                    collect(run, root)
+                except RunError as error:
+                    run.failure = str(error)
             commit = (root / "commit").read_text().strip()
         else:
             commit = commit_name()
