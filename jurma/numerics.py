@@ -107,9 +107,10 @@ def cells(run, reference):
     cpu = f"{run.cpu_seconds / 60:.1f}" if run.cpu_seconds else "none"
     try:
         own = [f"{figure(run, 'error_pct'):+.4f}", f"{figure(run, 'a1'):.5f}",
-               f"{figure(run, 'leak1'):+.3e}", f"{figure(run, 'coefficient'):.5f}"]
+               f"{figure(run, 'leak1'):+.3e}", f"{figure(run, 'coefficient'):.5f}",
+               f"{figure(run, 'code_inverse'):.0f}"]
     except RunError as error:
-        return ["none"] * 4 + [cpu] + ["none"] * 4 + [f"failed: {error}"]
+        return ["none"] * 5 + [cpu] + ["none"] * 4 + [f"failed: {error}"]
     if run is reference:
         return own + [cpu] + ["0"] * 4 + ["reference"]
     try:
@@ -147,6 +148,8 @@ def record(runs, commit, jobs):
             ratios.append(f"{run.cpu_seconds / deck.cpu_seconds:.2f}" if usable else "none")
         option_rows.append([label(options)] + ratios + [verdict(by_options[options], references)])
     failed = [run for run in runs if run.failure]
+    acceptable = [row[0] for row in option_rows if row[-1] == "yes"]
+    summary = (f"Acceptable: {', '.join(acceptable)}." if acceptable else "No option is acceptable.")
     lines = [
         "# Numerical error of the DC code",
         "",
@@ -166,13 +169,16 @@ def record(runs, commit, jobs):
         "",
         "## Runs",
         "",
-        table(["Options", "Corner", "Code error (%FS)", "a1", "leak1", "c", "CPU (min)", "Code distance (%FS)",
+        table(["Options", "Corner", "Code error (%FS)", "a1", "leak1", "c", "Code of 1/c", "CPU (min)",
+               "Code distance (%FS)",
                "a1 distance", "leak1 distance", "c distance", "Within bounds"], run_rows),
         "",
         "## Options",
         "",
         table(["Options"] + [f"CPU time over the deck's, {corner}" for corner in CORNERS] + ["Acceptable"],
               option_rows),
+        "",
+        summary,
         "",
     ]
     if failed:

@@ -7,7 +7,7 @@ from jurma import numerics
 from jurma.runs import Run, RunError, check_options, collect, figure, parse_printed, toml_text
 
 REFERENCE_FIGURES = {"dc_code": "0.50049", "error_pct": "0.049", "a1": "0.49871", "leak1": "-0.00189",
-                     "coefficient": "0.99912"}
+                     "coefficient": "0.99912", "code_inverse": "16"}
 
 
 def run(corner="tt", options="", failure=None, **changed):
@@ -41,6 +41,13 @@ def test_an_option_must_hold_at_every_corner():
     assert numerics.verdict(good, references()) == "yes"
     bad = [run("tt", "trtol=14"), run("ff_cold", "trtol=14", leak1=-0.0023)]
     assert numerics.verdict(bad, references()) == "no"
+
+
+def test_record_lists_the_acceptable_options():
+    runs = [run(corner, options) for options in (numerics.REFERENCE,) + numerics.CHOICES for corner in numerics.CORNERS]
+    runs[-1].figures["leak1"] = "-0.0021"
+    text = numerics.record(runs, "abc1234", 3)
+    assert "Acceptable: the deck's own, trtol=14, bypass=1, trtol=14 bypass=1, trtol=10." in text
 
 
 def test_a_failed_run_is_not_judged():
@@ -125,7 +132,8 @@ def test_record_names_the_commit_and_every_run():
     runs[4].figures["dc_code"] = "0.50100"
     text = numerics.record(runs, "abc1234", 3)
     assert "commit abc1234" in text
-    assert f"| the deck's own | ff_cold | none | none | none | none | 5.0 |" in text
-    assert "| trtol=14 | tt | +0.0490 | 0.49871 | -1.890e-03 | 0.99912 | 5.0 | +0.0510 |" in text
+    assert "| the deck's own | ff_cold | none | none | none | none | none | 5.0 |" in text
+    assert "| trtol=14 | tt | +0.0490 | 0.49871 | -1.890e-03 | 0.99912 | 16 | 5.0 | +0.0510 |" in text
     assert "| trtol=14 | 1.00 | none | no |" in text
+    assert "Acceptable: bypass=1, trtol=14 bypass=1, trtol=10, chgtol=1e-13." in text
     assert "- deck_ff_cold: ngspice: timestep too small" in text
