@@ -86,10 +86,14 @@ step:
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ss_cold --schematic | tee doc/runs/int1_step_ss_cold.txt
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner ff_hot --schematic | tee doc/runs/int1_step_ff_hot.txt
 
-# ss_hot is a corner of the crossed configuration only
+# ss_hot is a corner of the crossed configuration only. signoff sim shortens its line after some
+# thirty figures, so every figure line of the deck's log is added below it.
 noise:
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt
-	$(SIGNOFF) sim signoff/crossed.toml ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
+	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic --out build/noise/tt | tee doc/runs/ota_noise_tt.txt
+	grep -E '^[a-z0-9_]+ = ' build/noise/tt/spec/ota_noise/tt/run.log >> doc/runs/ota_noise_tt.txt
+	$(SIGNOFF) sim signoff/crossed.toml ota_noise --corner ss_hot --schematic --out build/noise/ss_hot \
+		| tee doc/runs/ota_noise_ss_hot.txt
+	grep -E '^[a-z0-9_]+ = ' build/noise/ss_hot/spec/ota_noise/ss_hot/run.log >> doc/runs/ota_noise_ss_hot.txt
 
 # mod_dc at tt and ff_cold against a reference at tight tolerances, once for each time-step option
 numerics: gmid extract
