@@ -123,6 +123,10 @@ def cells(run, reference):
                   f"{gap['coefficient']:+.1e}", judged]
 
 
+def exponent(value):
+    return f"{value:.0e}".replace("e-0", "e-")
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows])
@@ -160,12 +164,12 @@ def record(runs, commit, jobs):
         "reference's at the same corner.",
         "",
         f"An option is acceptable when at every corner it stays within {CODE_BOUND_PCT} %FS of the reference on "
-        f"the windowed DC code, {LEAK_BOUND:g} on leak1 and {COEFFICIENT_BOUND:g} on c. The distance in a1 is "
-        "recorded and not judged.",
+        f"the windowed DC code, {exponent(LEAK_BOUND)} on leak1 and {exponent(COEFFICIENT_BOUND)} on c. "
+        "The distance in a1 is recorded and not judged.",
         "",
         f"The runs were made by `make numerics` at commit {commit}, at most {jobs} at once. The CPU time is that "
-        "of `signoff sim` and every process it started, the post script among them, and each run's deck was "
-        "checked for its options.",
+        "of `signoff sim` and every process it started, the post script among them. It depends on what else "
+        "runs on the machine, so it compares best within one record. Each run's deck was checked for its options.",
         "",
         "## Runs",
         "",

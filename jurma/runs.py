@@ -72,7 +72,8 @@ def logged_figures(folder):
             match = LOG_FIGURE.match(line)
             if match:
                 values.setdefault(match.group(1), []).append(match.group(2))
-    return {name: texts[0] if len(set(texts)) == 1 else f"{texts[0]}..{texts[-1]}" for name, texts in values.items()}
+    return {name: texts[0] if len(set(texts)) == 1 else f"{texts[0]}..{texts[-1]}"
+            for name, texts in values.items()}
 
 
 def figure(run, name):
@@ -232,13 +233,18 @@ def toml_value(value):
 
 def toml_text(document):
     """TOML of a document of plain keys, tables and arrays of tables, in the order given."""
-    plain = [f"{key} = {toml_value(value)}" for key, value in document.items()
-             if not isinstance(value, dict) and not (isinstance(value, list) and value and isinstance(value[0], dict))]
-    parts = ["\n".join(plain)] if plain else []
+    def is_array_of_tables(value):
+        return isinstance(value, list) and bool(value) and isinstance(value[0], dict)
+
+    def body(table):
+        return "\n".join(f"{name} = {toml_value(item)}" for name, item in table.items())
+
+    plain = {key: value for key, value in document.items()
+             if not isinstance(value, dict) and not is_array_of_tables(value)}
+    parts = [body(plain)] if plain else []
     for key, value in document.items():
         if isinstance(value, dict):
-            parts.append(f"[{key}]\n" + "\n".join(f"{name} = {toml_value(item)}" for name, item in value.items()))
-        elif isinstance(value, list) and value and isinstance(value[0], dict):
-            for entry in value:
-                parts.append(f"[[{key}]]\n" + "\n".join(f"{name} = {toml_value(item)}" for name, item in entry.items()))
+            parts.append(f"[{key}]\n" + body(value))
+        elif is_array_of_tables(value):
+            parts += [f"[[{key}]]\n" + body(entry) for entry in value]
     return "\n\n".join(parts) + "\n"

@@ -1,4 +1,4 @@
-"""The whole-modulator runs that CI leaves out: the DC window at ss_hot and ff_cold, and the input common-mode ends."""
+"""Whole-modulator runs that CI leaves out: the DC window at ss_hot and ff_cold, the input common-mode ends."""
 
 import argparse
 import sys

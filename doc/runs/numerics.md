@@ -2,9 +2,9 @@
 
 We measure how far the time step moves the whole-modulator bench's results. Every run is `mod_dc` (308 clocks, extracted first integrator) at +0.5 FS with a 0.9 V input common mode, at tt and ff_cold, and the runs differ only in their `[spice] options`. The reference runs with `reltol=1e-4 trtol=3.5`. A distance is the run's figure less the reference's at the same corner.
 
-An option is acceptable when at every corner it stays within 0.02 %FS of the reference on the windowed DC code, 0.0001 on leak1 and 0.001 on c. The distance in a1 is recorded and not judged.
+An option is acceptable when at every corner it stays within 0.02 %FS of the reference on the windowed DC code, 1e-4 on leak1 and 1e-3 on c. The distance in a1 is recorded and not judged.
 
-The runs were made by `make numerics` at commit b9bb789, at most 3 at once. The CPU time is that of `signoff sim` and every process it started, the post script among them, and each run's deck was checked for its options.
+The runs were made by `make numerics` at commit b9bb789, at most 3 at once. The CPU time is that of `signoff sim` and every process it started, the post script among them. It depends on what else runs on the machine, so it compares best within one record. Each run's deck was checked for its options.
 
 ## Runs
 
