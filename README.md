@@ -77,11 +77,12 @@ ff_cold `mod_dc` runs a fifth to a quarter shorter (13 to 15 minutes against 17 
 residuals fell to about half (stage 2 at tt 0.9e-4 FS against 1.8e-4), since stage 2 has longer to
 settle (doc/notes.md).
 
-Two recorded runs sit outside the sign-off rows, on the schematic of an earlier version without the
-chopper, and their output is kept in `doc/runs/`. The first integrator's largest step (`make step`)
-slews for 46 ns at ss_cold and leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's in-band
-noise from `.noise` (`make noise`) is 15.5 uV at tt, mostly sink flicker, with a sampled thermal part
-of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later.
+Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The first
+integrator's largest step (`make step`, schematic of an earlier version without the chopper) slews
+for 46 ns at ss_cold and leaves a residual of 0.006 of 2^-11 when PHI2 falls. OTA1's noise from
+`.noise` with its chopper held in one state (`make noise`, schematic) is 15.7 uV in band at tt,
+mostly sink flicker that the chopper moves to fs/2, and its sampled thermal part is 22.6 uV at tt
+and 24.2 uV at ss_hot, over its 16 uV budget. The chopper's switches give 7.1 and 9.3 uV of it. The model, the trim procedure and the logic come later.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
@@ -131,13 +132,22 @@ m, into `build/extracted/merged/`, which every bench of `signoff/jurma.toml` sim
 netlist keeps every extracted capacitor. It gave the same `ota_ac` figures within 0.2% and makes a
 `mod_dc` run about four times faster than one device a finger.
 
+Two targets make recorded runs of the whole modulator that CI leaves out, at most three at once.
+`make numerics` runs `mod_dc` at tt and ff_cold, +0.5 FS, once at the reference's tolerances
+(reltol 1e-4, trtol 3.5) and once for each time-step option, and writes each option's distance to
+the reference into doc/runs/numerics.md. Its 14 runs took 3.2 CPU-hours on a shared machine.
+`make sweep` runs the whole DC window at ss_hot and ff_cold and both ends of the input common-mode
+range at ss_cold and ff_hot (14 runs) and writes doc/runs/sweep.md. `SWEEP_RUNS` picks some of its
+runs by name, for example `make sweep SWEEP_RUNS=ss_hot_level_0.5`, and then writes the table into
+`build/sweep/` only.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
-| `jurma/` | the combiner, the windowed DC code, the stage-equation fit and the ideal stage equations, in Python |
+| `jurma/` | the combiner, the windowed DC code, the stage-equation fit, the ideal stage equations and the recorded whole-modulator runs (`numerics`, `sweep`), in Python |
 | `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1`, and the drawing helpers that the last two source (`draw.tcl`) |
 | `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the layout and run plots |
 | `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |
