@@ -32,6 +32,10 @@ COLUMNS = (
 STAGE_FIGURES = ("leak1", "a1", "code_inverse", "residual1", "residual2")
 
 
+def signed(level):
+    return f"{level:+g}" if level else "0"
+
+
 def plan():
     """Every run, ff_cold first since it takes longest."""
     runs = []
@@ -42,7 +46,7 @@ def plan():
     for corner in ENDS_CORNERS:
         for incm in ENDS_INPUT_CM:
             for level in ENDS_LEVELS:
-                runs.append(Run(name=f"{corner}_incm_{incm:g}_level_{level:g}", config=PROJECT, bench=BENCH,
+                runs.append(Run(name=f"{corner}_incm_{incm:.1f}_level_{level:g}", config=PROJECT, bench=BENCH,
                                 corner=corner, at={"level": level, "incm": incm}))
     return runs
 
@@ -58,7 +62,7 @@ def refused(run, root):
 
 def row(run, root):
     """Table cells of one run, and the problems that make the record incomplete."""
-    where = [run.corner, f"{run.at['level']:+g}", f"{run.at['incm']:g}"]
+    where = [run.corner, signed(run.at["level"]), f"{run.at['incm']:.1f}"]
     cpu = f"{run.cpu_seconds / 60:.1f}" if run.cpu_seconds else "none"
     if run.failure:
         return where + ["none"] * len(COLUMNS) + [cpu, f"failed: {run.failure}"], [f"{run.name}: {run.failure}"]
@@ -79,6 +83,10 @@ def row(run, root):
     return where + cells + [cpu, "; ".join(notes)], problems
 
 
+def words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return "\n".join(lines + ["| " + " | ".join(cells) + " |" for cells in rows])
@@ -95,9 +103,10 @@ def record(runs, root, commit, jobs):
         "# Whole-modulator sweep",
         "",
         f"These are the `{BENCH}` runs that CI leaves out. At {' and '.join(WINDOW_CORNERS)} the whole DC window "
-        f"is run at {', '.join(f'{level:+g}' for level in WINDOW_LEVELS)} FS with a {INPUT_CM} V input common "
-        f"mode, and at {' and '.join(ENDS_CORNERS)} both ends of the input common-mode range at "
-        f"{' and '.join(f'{level:+g}' for level in ENDS_LEVELS)} FS. The stage fit cannot separate v1 from y1 "
+        f"is run at {words([signed(level) for level in WINDOW_LEVELS])} FS with a {INPUT_CM} V input common "
+        f"mode, and at {' and '.join(ENDS_CORNERS)} both ends of the input common-mode range "
+        f"({words([f'{incm:.1f}' for incm in ENDS_INPUT_CM])} V) at {words([signed(level) for level in ENDS_LEVELS])} "
+        "FS. The stage fit cannot separate v1 from y1 "
         "at 0 FS, where stage 1 idles at fs/2, so it is refused there.",
         "",
         f"The runs were made by `make sweep` at commit {commit}, at most {jobs} at once. The CPU time is that "

@@ -25,7 +25,7 @@ def test_plan_covers_both_parts():
     assert len(runs) == 14
     assert runs["ff_cold_level_0"].config == sweep.CROSSED and runs["ff_cold_level_0"].at == {"level": 0.0, "incm": 0.9}
     assert runs["ss_cold_incm_0.8_level_-0.5"].config == sweep.PROJECT
-    assert runs["ff_hot_incm_1_level_0.5"].at == {"level": 0.5, "incm": 1.0}
+    assert runs["ff_hot_incm_1.0_level_0.5"].at == {"level": 0.5, "incm": 1.0}
     assert next(iter(runs)).startswith("ff_cold")
 
 
