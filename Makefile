@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := jurma_ota jurma_sc1 jurma_chop
 
-.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step switches noise clean
+.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step switches noise numerics sweep clean
 
 all: mod
 
@@ -100,9 +100,23 @@ switches:
 	$(PYTHON) scripts/switch_resistance.py --corner ss_cold --from -0.1 --to 1.4 $(SWITCHES) | tee doc/runs/switch_resistance_ss_cold.txt
 	$(PYTHON) scripts/switch_resistance.py --corner tt --from -0.1 --to 1.4 $(SWITCHES) | tee doc/runs/switch_resistance_tt.txt
 
+# ss_hot is a corner of the crossed configuration only. signoff sim shortens its line after some
+# thirty figures, so every figure line of the deck's log is added below it.
 noise:
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic | tee doc/runs/ota_noise_tt.txt
-	$(SIGNOFF) sim $(CONFIG) ota_noise --corner ss_hot --schematic | tee doc/runs/ota_noise_ss_hot.txt
+	$(SIGNOFF) sim $(CONFIG) ota_noise --corner tt --schematic --out build/noise/tt | tee doc/runs/ota_noise_tt.txt
+	grep -E '^[a-z0-9_]+ = ' build/noise/tt/spec/ota_noise/tt/run.log >> doc/runs/ota_noise_tt.txt
+	$(SIGNOFF) sim signoff/crossed.toml ota_noise --corner ss_hot --schematic --out build/noise/ss_hot \
+		| tee doc/runs/ota_noise_ss_hot.txt
+	grep -E '^[a-z0-9_]+ = ' build/noise/ss_hot/spec/ota_noise/ss_hot/run.log >> doc/runs/ota_noise_ss_hot.txt
+
+# mod_dc at tt and ff_cold against a reference at tight tolerances, once for each time-step option
+numerics: gmid extract
+	PYTHONPATH=. $(PYTHON) -m jurma.numerics --jobs 3
+
+# mod_dc at ss_hot and ff_cold over the DC window, and at ss_cold and ff_hot at both input
+# common-mode ends; SWEEP_RUNS picks some runs by name, for example ss_hot_level_0.5
+sweep: gmid extract
+	PYTHONPATH=. $(PYTHON) -m jurma.sweep --jobs 3 $(if $(SWEEP_RUNS),--only $(SWEEP_RUNS) --record build/sweep/sweep.md)
 
 clean:
 	rm -rf build
