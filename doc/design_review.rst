@@ -53,9 +53,9 @@ test or run that covers it. Findings whose test belongs to a later part of the w
        VCMI switches of standard NMOS with L of at least 0.5 um.
      - ``mod_dc`` prints the summing-node minimum. The recorded run ``make step`` (``int1_step``)
        drives the worst step into the extracted first integrator, OTA1 in its chopper, with stage 2
-       as its load (VCMI 0.45 V). At ss_cold with INCM 0.8 V slewing ended 50 ns after PHI2 rose,
-       the summing nodes stayed within 0.17 to 0.77 V, and the residual when PHI2 fell was 0.011 of
-       2^-11 of the output swing. At ff_hot the figures were 19 ns, 0.18 to 0.75 V and 0.008.
+       as its load (VCMI 0.45 V). At ss_cold with INCM 0.8 V slewing ended 51 ns after PHI2 rose,
+       the summing nodes stayed within 0.15 to 0.77 V, and the residual when PHI2 fell was 0.005 of
+       2^-11 of the output swing. At ff_hot the figures were 19 ns, 0.17 to 0.75 V and 0.005.
    * - R6
      - With VCMI = 0.3 V the tail keeps 0.15 V against a 0.2 V saturation voltage at ss_cold, so gm
        falls where UGB has the least room.

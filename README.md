@@ -79,10 +79,11 @@ settle (doc/notes.md).
 
 Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The
 first integrator's largest step (`make step`, extracted cells with OTA1 in its chopper) slews for
-50 ns at ss_cold with INCM 0.8 V, keeps the summing nodes within 0.17 to 0.77 V and leaves a residual
-of 0.011 of 2^-11 when PHI2 falls. OTA1's in-band noise from `.noise` (`make noise`, on the schematic
-of an earlier version without the chopper) is 15.5 uV at tt, mostly sink flicker, with a sampled
-thermal part of 23.1 uV that is over its 16 uV budget. The model, the trim procedure and the logic come later.
+51 ns at ss_cold with INCM 0.8 V, keeps the summing nodes within 0.15 to 0.77 V and leaves a residual
+of 0.005 of 2^-11 when PHI2 falls. OTA1's noise from `.noise` with its chopper held in one state
+(`make noise`, schematic) is 15.7 uV in band at tt, mostly sink flicker that the chopper moves to
+fs/2, and its sampled thermal part is 22.6 uV at tt and 24.2 uV at ss_hot, over its 16 uV budget.
+The chopper's switches give 7.1 and 9.3 uV of it. The model, the trim procedure and the logic come later.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
