@@ -215,6 +215,24 @@ Failures met while building the first cut, each with its cause and fix.
   that is a port of the tested subcircuit takes the top-level name, so the bench's own test drives
   internal nodes to get the `xmod.*` names.
 
+- **The chopper's input nfets cut off in the kick.** The charge-transfer kick lifts the summing
+  nodes to 0.77 V at ss_cold with INCM 0.8 V, where the standard 2/0.15 nfets measured 7.7 kOhm
+  (45 kOhm at 0.85 V). They are now lvt nfets of 4/0.15, 0.87 kOhm at 0.77 V and 1.15 kOhm at
+  0.8 V (doc/runs/switch_resistance_ss_cold.txt, `make switches`).
+- **Wide input switches made stage 1 leak.** With lvt switches of 16 um, leak1 on `stage1` was
+  +1.55e-3 at tt against the ±6e-4 row. It grew by about 1e-4 per um of width (2 um 8.7e-5, 4 um
+  2.1e-4, 8 um 6.3e-4), and a 2.5 times stronger drive of CHI and CHBI did not change it. The
+  switches are held to 4 um, which reads 2.1e-4 at tt and 4.3e-4 at ff_hot.
+- **The largest-step bench misread the step.** With the chopper in, `int1_step` read -0.587 V
+  instead of -0.682 V at ss_cold, because the chopper swaps about 4 ns before PHI2 rises and throws
+  V1 by 0.1 V. V1 before the step is now read 1 ns before P1 falls. Extraction renumbers the OTA's
+  devices, so the bench reads OTA1's supply current through a 0 V source in place of the tail's.
+- **A notch at the input switches' crossing.** Metal1 bars of 0.23 um under 0.26 um via pads left
+  a 15 nm notch (m1.2). The bars are 0.26 um.
+- **Two kit libraries disagree.** The switch sweep with the kit's ngspice library gave 7.8 kOhm where
+  the combined library, which signoff simulates with, gave 5.5 kOhm at 0.75 V. The sweep uses the
+  combined library.
+
 ## Phases and comparator
 
 - **Comparator bench voided itself.** With the default reltol and 0.2 ns steps ngspice decided the
