@@ -256,8 +256,13 @@ Cases from the review of the drawn first integrator
        off during the charge-transfer kick, and the output gates' comment stated a fifth of their
        resistance.
      - costs margin on settling
-     - D5_FIX
-     - D5_TEST
+     - The input switches are lvt nfets of 4/0.15, 0.87 kOhm at the 0.77 V that the largest step
+       reaches at ss_cold with INCM 0.8 V and 1.15 kOhm at 0.8 V (``make switches``). Wider switches
+       made stage 1 leak (1.55e-3 at 16 um), so the leak row sets the width. Every comment that
+       states an on-resistance was measured again.
+     - ``make step`` (``int1_step`` with the chopper, extracted, ss_cold at INCM 0.8 V and ff_hot).
+       Rows ``summing_node_max`` (``mod_dc``), ``short_summing_max`` (``mod_short``) and
+       ``step_summing_max`` (``int1_step`` at ss_cold, INCM 0.8 V), at most 0.8 V.
    * - D6
      - The drawn OTA and chopper are not matched as their comments claim (uneven coupling of the
        chopper's phases, no dummies at the pair's ends, unmirrored halves, CMFB phases over the pair).

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
+MISSED = re.compile(r"^row (\w+), missed", re.M)
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 LOG_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s+=\s+(\S+)")
 ELIDED = re.compile(r" and \d+ more$")
@@ -35,6 +36,7 @@ class Run:
     schematic: bool = False
     figures: dict = field(default_factory=dict)
     failure: str = None
+    missed: list = field(default_factory=list)    # rows of the configuration that the run missed
     cpu_seconds: float = None
     wall_seconds: float = None
 
@@ -174,7 +176,10 @@ def collect(run, root):
                        f"last saying {last!r}; see {log}")
     elif isinstance(printed[0], str):
         run.failure = printed[0]
-    elif account["exit"] != 0:
+    # signoff sim judges every row of the bench at the corner it is given, the rows of other corners
+    # too, and exits 1 when one is missed; such a run still printed all its figures
+    run.missed = MISSED.findall(text)
+    if not run.failure and account["exit"] != 0 and not (account["exit"] == 1 and run.missed):
         run.failure = f"signoff sim exited {account['exit']}; see {log}"
     if run.failure:
         return run

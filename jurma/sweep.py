@@ -80,6 +80,8 @@ def row(run, root):
             problems.append(str(error))
     if stage_refused:
         notes.insert(0, "stage fit refused")
+    if run.missed:
+        notes.append("rows missed at this corner: " + ", ".join(run.missed))
     return where + cells + [cpu, "; ".join(notes)], problems
 
 

@@ -9,10 +9,10 @@ PRINTED = ("dc_code=0.49951, error_pct=-0.049, bias_settle_us=2.6, power_uw=447.
 WITHOUT_FIT = "dc_code=0.0001, error_pct=0.01, power_uw=440.0, summing_min=0.2, summing_max=0.5"
 
 
-def leave_run(root, name, printed, exit_status=0, post=""):
+def leave_run(root, name, printed, exit_status=0, post="", rows=""):
     """The log, account and run folder that execute leaves for one run."""
     run = next(run for run in sweep.plan() if run.name == name)
-    (root / f"{name}.log").write_text(f"mod_dc {name}: {printed}\nNot a sign-off.\n")
+    (root / f"{name}.log").write_text(f"mod_dc {name}: {printed}\n{rows}Not a sign-off.\n")
     (root / f"{name}.json").write_text(json.dumps({"exit": exit_status, "cpu_seconds": 540.0, "wall_seconds": 600.0}))
     folder = root / name / "spec" / "mod_dc" / name
     folder.mkdir(parents=True)
@@ -64,6 +64,20 @@ def test_failed_run_is_a_row(tmp_path):
     assert cells[3:12] == ["none"] * 9
     assert cells[-1].startswith("failed: the post of bench mod_dc exited with 1")
     assert len(problems) == 1
+
+
+def test_run_that_missed_a_row_of_another_corner_keeps_its_figures(tmp_path):
+    rows = ("row dc_error, met on the schematic: -0.049 %FS (at least -0.5, at most 0.5) at ff_hot\n"
+            "row power, missed on the schematic: 663.5 uW (at most 550) at ff_hot\n")
+    run = leave_run(tmp_path, "ff_hot_incm_0.8_level_-0.5", PRINTED, exit_status=1, rows=rows)
+    cells, problems = sweep.row(run, tmp_path)
+    assert run.failure is None and run.missed == ["power"]
+    assert cells[3] == "-0.0490" and cells[-1] == "rows missed at this corner: power" and problems == []
+
+
+def test_exit_one_without_a_missed_row_is_a_failure(tmp_path):
+    run = leave_run(tmp_path, "ff_hot_incm_0.8_level_-0.5", PRINTED, exit_status=1)
+    assert run.failure.startswith("signoff sim exited 1")
 
 
 def test_silent_run_is_a_row(tmp_path):
