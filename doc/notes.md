@@ -326,3 +326,21 @@ Failures met while building the first cut, each with its cause and fix.
   about 800 Newton iterations a clock at tt. In 26-clock runs at tt a chopper that stands still saved
   9% of those iterations, and ideal phases 9% (before the late phases' change), so no single block
   holds the rest.
+- **No time-step option holds the reference.** Against reference runs of `mod_dc` at reltol 1e-4
+  and trtol 3.5 (tt and ff_cold, +0.5 FS; a run with trtol 1 at tt agreed within 1e-5 on c), the
+  deck's own tolerances move c by 1.3e-3 at tt and 2.5e-3 at ff_cold and leak1 by 1.1e-4 at tt, over
+  the 1e-3 and 1e-4 allowed. trtol 14, trtol 10, bypass, both together and chgtol 1e-13 save 5 to 45%
+  of the CPU time but move c by 1.7e-3 to 3.8e-3, and chgtol 1e-13 sent stage 2 to its rails at tt
+  (doc/runs/numerics.md, `make numerics`). None was taken. The rows that read leak1 finely run on
+  `stage1` at the reference's tolerances, and the code rows on c allow codes 1 to 30, about ±9%
+  of c, against the deck's error of 0.25% or less.
+- **signoff sim shortens its printed line.** After about thirty figures it ends with "and N more",
+  so the first numerics record read every run as failed. The run scripts read the figures from the
+  run folder's logs, and `make noise` appends the deck's whole figure list to its record.
+- **`--at` with commas sweeps one parameter.** `--at level=0.5,incm=0.8` is a sweep of level over
+  two values, one of them a word, and started six `mod_dc` runs. Each parameter takes its own `--at`.
+- **A sweep run that missed a row of another corner.** `signoff sim` judges every row of a bench at
+  the corner it is given and exits 1 when one is missed, so the ff_hot runs of the sweep, which
+  missed the tt-only power row, were read as failed. The sweep keeps their figures and names the
+  missed row in its table.
+
