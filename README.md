@@ -18,7 +18,8 @@ that error with a coefficient set by a 5-bit trim pin spanning 0.90 to 1.10 of n
                  ^       +------+   |   +--------+
                  +-- Y1 -| cmp  |---+        ^
                          +------+-- Y1 ------+
- OTA1 sits inside jurma_chop, which swaps its inputs and outputs at every falling edge of P1
+ OTA1 sits inside jurma_chop, which swaps its inputs and outputs at every falling edge of P1;
+ CMP1 is clocked from P1D, so that its reset comes after the swap
  PHI1, PHI2 --> jurma_phases --> early, late and inverted phases for every switch
  jurma_bias (beta multiplier, start-up) --> OTA reference currents, VCMI
  Y1, Y2 --> combiner, g = round(1024 (0.90 + 0.20 code/31)) / 1024 --> windowed DC code
@@ -30,61 +31,53 @@ The first integrator (`jurma_ota`, used by both stages, OTA1's chopper `jurma_ch
 `jurma_sc1`) is drawn by the scripts in `layout/`. It has no DRC error in the kit's KLayout deck or
 Magic's rules, and matches its schematic in LVS. Every transistor figure below comes from the
 capacitance-extracted netlists of the three drawn cells with the other blocks as schematics
-(junction areas and estimated wire loads), the chopper's clock `jurma_chopclk` among them. Each was taken from the one clean-clone
-`.ci/run` of this version, which ran `signoff run` on `signoff/jurma.toml`. Nothing is from the model
-yet.
+(junction areas and estimated wire loads). Each was taken from the one clean-clone `.ci/run` of
+commit {{commit}}, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
+and ff_hot) and `signoff/crossed.toml` (ss_hot, ff_cold and six crossings). Nothing is from the
+model yet.
 
-| Figure | tt | Worst over five corners | Limit | Bench |
-|---|---|---|---|---|
-| Windowed DC code error at -0.5, 0, +0.5 FS | -0.122, +0.000, +0.037 %FS | -0.146 %FS (ff_cold, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
-| DC code error at 0 FS, five mismatch samples | -0.098 to +0.024 %FS | | within ±0.5 %FS | `mod_dc` |
-| Analog power (VDDA, references and VCM) | 447 uW | | at most 550 uW at tt | `mod_dc` |
-| Code of 1/c from both stage fits (c = 0.997 to 1.000) | 16 | 15 (stage 2 alone, tt) | 1 to 30 | `mod_dc`, `stage2` |
-| OTA DC gain into the integrator load, worst of two | 68.0 dB | 65.2 dB (ff_hot, INCM 1.0 V) | at least 60 dB | `ota_ac` |
-| OTA unity-gain bandwidth, worst of two | 43.0 MHz | 35.6 MHz (ss_cold, INCM 0.8 V) | at least 25 MHz | `ota_ac` |
-| Differential phase margin, worst of four loads | 74.1 deg | 69.7 deg (ff_cold) | at least 60 deg | `ota_ac` |
-| CMFB phase margin, worst of four loads | 70.2 deg | 68.8 deg (ss_hot) | at least 45 deg | `ota_ac` |
-| Lowest summing node | +0.15 V | -0.001 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
-| VCMI follower phase margin | 84.9 deg | 84.0 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
-| OTA1 offset through its chopper, mean ± 3 sigma of 30 samples | -0.31 to -0.08 mV | | ±2.5 mV | `ota_offset` |
-| Comparator offset, mean ± 3 sigma of 30 samples | -23.1 to +21.7 mV | | ±30 mV | `comparator_offset` |
-| Phase non-overlap | 1.65 ns | 1.65 ns (tt) | at least 1 ns | `phases` |
-| Comparator delay, decision errors | 0.96 ns, 0 | 1.37 ns (ss_cold), 0 | at most 10 ns, none | `comparator` |
-| Bias settling after a 1 us supply ramp | 2.6 us | 3.1 us (ss_hot) | at most 10 us | `bias_startup` |
-| Reference current | 10.2 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
+{{results_table}}
 
-The OTA gain, bandwidth and both margins were also run at both ends of the 0.8 to 1.0 V input
-common-mode range at every corner (rows `*_input_cm`); the worst column includes them. The drawn OTA
-alone, with an ideal 10 uA reference and 1 pF a side, gives 67.6 to 68.8 dB and a unity-gain
-frequency of 34 to 45 MHz at tt, ss_cold and ff_hot (`signoff/first_integrator.toml`, row
-`ota_alone_gain`). `doc/jurma_ota_layout.png`, `doc/jurma_chop_layout.png` and
-`doc/jurma_sc1_layout.png` show the three cells (`make layout-png`).
+OTA1 is chopped to meet its offset budget: its lvt input pair alone gives a sigma of about 1.7 mV,
+against the 0.83 mV that 3 sigma of 2.5 mV allows. The chopper swaps OTA1's inputs and outputs as
+P1 falls, its input switches opening and closing before its output switches. CMP1 is clocked from
+P1D, so that it resets a few ns after the swap. Clocked from P1 as before, its reset kick on V1 and
+the summing nodes came just as the input switches opened, and each swap froze a V1-dependent charge
+on the input pair's gates, which made stage 1's integrator grow (D2 of the design review).
 
-OTA1 is chopped to meet its offset budget. Its lvt input pair alone gives a sigma of about 1.7 mV,
-against the 0.83 mV that 3 sigma of 2.5 mV allows, and with the chopper the integrator sees a
-sigma of 0.04 mV about a mean of -0.19 mV, which the drawn chopper's uneven clock coupling sets
-(doc/runs/ota1_offset_attempts.md). The chopper costs OTA1's loop about 14% of
-its unity-gain frequency and leaves a gain error of about 0.16% of the input, which with the drawn
-chopper's small offset of about -0.04 %FS is the DC-code error at ±0.5 FS above. VCMI is 0.45 V, raised from 0.4 V for OTA1's gain at fs, 85 C, 1.7 V with a
-1.0 V input common mode, a crossing outside the locked corners, where it is now 61.4 dB
-(doc/runs/crossed_ota_gain_attempts.md). That crossing and the phase, comparator, bias and stage-2
-rows at every crossed corner are rows of `signoff/crossed.toml`, which passes.
+## Stage 1's leak
 
-The late phases P1D and P2D rise a few gate delays after the early ones, and only their fall waits
-for the RC delay lines, which is all that bottom-plate sampling needs. The DAC's charge transfer
-now starts with the top-plate switch instead of 2.6 ns later. In the CI runs below this made the
-ff_cold `mod_dc` runs a fifth to a quarter shorter (13 to 15 minutes against 17 to 19), and the stage fits' rms
-residuals fell to about half (stage 2 at tt 0.9e-4 FS against 1.8e-4), since stage 2 has longer to
-settle (doc/notes.md).
+leak1 = 1 - p1 is the stage-1 fit's departure from a perfect integrator. A leak of ±6e-4 costs the
+MASH under 0.5 dB, and the chopped version's -2e-3 cost 2 to 5 dB. The `stage1` bench runs the whole
+modulator at 0.53 FS for 40 fitted clocks at reltol 1e-4 and trtol 3.5, and its fit takes the
+chopper's state as a regressor.
 
-Two recorded runs sit outside the sign-off rows, and their output is kept in `doc/runs/`. The
-first integrator's largest step (`make step`, extracted cells with OTA1 in its chopper) slews for
-51 ns at ss_cold with INCM 0.8 V, keeps the summing nodes within 0.15 to 0.77 V and leaves a residual
-of 0.005 of 2^-11 when PHI2 falls. OTA1's noise from `.noise` with its chopper held in one state
-(`make noise`, schematic) is 15.7 uV in band at tt, mostly sink flicker that the chopper moves to
-fs/2, and its sampled thermal part is 22.6 uV at tt and 24.2 uV at ss_hot, over its 16 uV budget.
-The chopper's switches give 7.1 and 9.3 uV of it. The model, the trim procedure and the logic come later.
-`signoff/pending` lists every row, cell and fault that is not met or not built yet.
+{{leak_table}}
+
+The "before" column is the version with CMP1 on P1 and the chopper's former 2/0.15 input switches:
+its tt value is from `stage1` (doc/runs/stage1_leak_variants.md), and the others are the range of
+the `mod_dc` fits of the clean-clone CI run of that version (-0.0012 at ss_hot to -0.0026 at
+ff_cold), which were not run on `stage1`. The chopper's input switches are now lvt nfets of 4/0.15,
+because the standard 2/0.15 ones measured 7.7 kOhm at the 0.77 V that the largest step lifts the
+summing nodes to at ss_cold. The leak grows with their width (8.7e-5 at 2 um, 2.1e-4 at 4 um and
+1.55e-3 at 16 um, tt), so the leak row sets their size.
+
+## Recorded runs
+
+These sit outside CI, and each writes its output to `doc/runs/`:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make sweep` | `mod_dc` over the DC window at ss_hot and ff_cold, and at ss_cold and ff_hot at both input common-mode ends | DC code error -0.025 to +0.037 %FS, summing node 0.003 to 0.812 V, leak1 +6e-5 to +7.7e-4 (ff_hot, INCM 1.0 V, +0.5 FS), code of 1/c 16 in every fitted run (doc/runs/sweep.md, commit 06b85d2, extracted) |
+| `make numerics` | `mod_dc` at tt and ff_cold, +0.5 FS, against reference runs at reltol 1e-4 and trtol 3.5, for each time-step option | no option, and not the deck's own tolerances, keeps c within 1e-3 of the reference; the deck's own move c by 1.3e-3 at tt and 2.5e-3 at ff_cold (doc/runs/numerics.md, commit b9bb789, extracted) |
+| `make step` | the first integrator's largest step with OTA1 in its chopper | slewing ends 50.6 ns after PHI2 rises at ss_cold with INCM 0.8 V, the summing nodes stay within 0.15 to 0.77 V, and 0.005 of 2^-11 is left when PHI2 falls (extracted) |
+| `make noise` | `.noise` of OTA1 in its integration-phase hold, chopper held in one state | sampled thermal noise 22.6 uV at tt and 24.2 uV at ss_hot against the 16 uV budget, 7.1 and 9.3 uV of it from the former input switches; in-band flicker 15.1 uV, which the chopper moves to fs/2 (schematic, an estimate) |
+| `make switches` | on-resistance of each kind of switch over the levels it passes | the chopper's input switches 0.87 kOhm at 0.77 V at ss_cold (schematic devices) |
+
+The sweep's ff_hot runs name the power row as missed, because `signoff sim` judges every row of the
+bench at the corner it is given; the power limit applies at tt alone. The OTA1 noise figures are from
+the former input switches and were not run again. The model, the trim procedure and the logic come
+later. `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
 
@@ -103,29 +96,23 @@ capacitors have no reset switch, so the input common-mode range is part of the p
 ## Running it
 
 The main job draws the first integrator, extracts it, and runs the whole modulator at tt for the three
-input levels, printing the DC codes, the power and the stage fits:
+input levels with no mismatch samples, printing the DC codes, the power and the stage fits:
 
     make mod
 
+{{mod_time}}
+
 The tests run the unit tests of the measurement code and `signoff run` on every configuration in
-`signoff/` (`crossed`, `first_integrator` and `jurma`):
+`signoff/` (`jurma`, `crossed` and `first_integrator`, side by side):
 
     make test
 
 Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit in
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be installed on the machine.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
-`SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it. The last
-clean-clone `.ci/run` (of commit 1c06d67, on 8 cores with nothing else running) took 47.8 minutes,
-with 360 minutes of CPU time in all. This is still over the 45 minutes we aim at. The runs it
-started add up to 385 minutes, of which 287 are the 28 `mod_dc` runs of 7.6 to 14.7 minutes each
-on a fully loaded machine, 28 are `ota_ac` and 23 the 30 `ota_offset` samples
-(doc/runs/mod_dc_times.txt). The three configurations run side by side, so the small ones fill the
-cores that the last `jurma` runs leave idle. The CPU time alone is 45 minutes of 8 cores, so no
-order of the runs can bring the whole under 45 minutes without cutting the work itself. The run
-before this version took 63 minutes and 444 CPU minutes (doc/notes.md has what was cut and what
-was tried and not taken). On 2 cores we estimate about three hours, over CI's 120 minutes; this
-estimate was not run.
+`SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it.
+
+{{ci_time}}
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with
@@ -139,9 +126,9 @@ netlist keeps every extracted capacitor. It gave the same `ota_ac` figures withi
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
-| `jurma/` | the combiner, the windowed DC code, the stage-equation fit and the ideal stage equations, in Python |
+| `jurma/` | the combiner, the windowed DC code, the stage-equation fits, the ideal stage equations, and the sweep and numerics runs, in Python |
 | `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1`, and the drawing helpers that the last two source (`draw.tcl`) |
-| `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the layout and run plots |
+| `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the switch resistance sweep, the layout and run plots |
 | `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review table, design notes, recorded runs and plots |
