@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from jurma.runs import Run, RunError, collect, commit_name, execute_all, figure, read_toml, toml_text
+from jurma.runs import Run, RunError, execute_or_reread, figure, read_toml, toml_text
 
 PROJECT = "signoff/jurma.toml"
 CORNER_FILES = ("signoff/jurma.limits.toml", "signoff/crossed.toml")
@@ -200,21 +200,12 @@ def main(argv=None):
     root = Path(args.out)
     runs = plan(root)
 
+    def configurations():
+        for options in (REFERENCE,) + CHOICES:
+            (root / f"{slug(options)}.toml").write_text(configuration(options))
+
     try:
-        if args.rewrite:
-            for run in runs:
-                try:
-                    collect(run, root)
-                except RunError as error:
-                    run.failure = str(error)
-            commit = (root / "commit").read_text().strip()
-        else:
-            commit = commit_name()
-            root.mkdir(parents=True, exist_ok=True)
-            (root / "commit").write_text(commit + "\n")
-            for options in (REFERENCE,) + CHOICES:
-                (root / f"{slug(options)}.toml").write_text(configuration(options))
-            execute_all(runs, root, args.jobs)
+        commit = execute_or_reread(runs, root, args.jobs, args.rewrite, configurations)
     except (RunError, OSError) as error:
         sys.exit(f"numerics: {error}")
 

@@ -8,7 +8,6 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 MISSED = re.compile(r"^row (\w+), missed", re.M)
@@ -253,3 +252,24 @@ def toml_text(document):
         elif is_array_of_tables(value):
             parts += [f"[[{key}]]\n" + body(entry) for entry in value]
     return "\n\n".join(parts) + "\n"
+
+
+def execute_or_reread(runs, root, jobs, rewrite, prepare=None):
+    """Make every run and note the commit in root, or with rewrite read again the runs already there.
+
+    prepare, if given, writes what the runs need into root before they start.
+    """
+    if rewrite:
+        for run in runs:
+            try:
+                collect(run, root)
+            except RunError as error:
+                run.failure = str(error)
+        return (root / "commit").read_text().strip()
+    commit = commit_name()
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "commit").write_text(commit + "\n")
+    if prepare is not None:
+        prepare()
+    execute_all(runs, root, jobs)
+    return commit

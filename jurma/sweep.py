@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from jurma.runs import Run, RunError, collect, commit_name, execute_all, figure, run_folder
+from jurma.runs import Run, RunError, execute_or_reread, figure, run_folder
 
 BENCH = "mod_dc"
 CROSSED = "signoff/crossed.toml"
@@ -137,18 +137,7 @@ def main(argv=None):
         runs = [run for run in runs if run.name in args.only]
 
     try:
-        if args.rewrite:
-            for run in runs:
-                try:
-                    collect(run, root)
-                except RunError as error:
-                    run.failure = str(error)
-            commit = (root / "commit").read_text().strip()
-        else:
-            commit = commit_name()
-            root.mkdir(parents=True, exist_ok=True)
-            (root / "commit").write_text(commit + "\n")
-            execute_all(runs, root, args.jobs)
+        commit = execute_or_reread(runs, root, args.jobs, args.rewrite)
     except (RunError, OSError) as error:
         sys.exit(f"sweep: {error}")
 
