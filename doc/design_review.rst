@@ -217,8 +217,10 @@ Cases from the review of the drawn first integrator
        the summing node and the DC error that the stage-1 fit predicts at ss_hot and ff_cold. The
        full DC window there and the input common-mode runs that left CI are ``make sweep``. The
        time-step options were judged against reference runs at reltol 1e-4 and trtol 3.5.
-     - The clean-clone CI run's wall and CPU time in the README. ``make numerics``
-       (doc/runs/numerics.md) and ``make sweep`` (doc/runs/sweep.md).
+     - The clean-clone CI run of 8fc74f4 took 71.3 minutes and 527 CPU-minutes on 8 cores, twice
+       the 35 minutes aimed at, so this finding stays open (doc/runs/ci_cpu.md). No time-step option
+       keeps c within 1e-3 of the reference (``make numerics``, doc/runs/numerics.md). ``make
+       sweep`` (doc/runs/sweep.md) holds the runs that left CI.
    * - D2
      - Every fit of the chopped version gave stage 1 a pole above 1 (leak1 -0.0012 to -0.0026), which
        un-cancels the first stage's noise and costs 2 to 5 dB. CMP1 reset as P1 fell, and its kick
@@ -226,8 +228,9 @@ Cases from the review of the drawn first integrator
        froze a V1-dependent charge.
      - blocks sndr at ff_cold
      - CMP1 is clocked from P1D and resets a few ns after the swap. leak1 on ``stage1`` went from
-       -1.98e-3 to +6.5e-5 at tt (doc/runs/stage1_leak_variants.md). The input pair keeps its size,
-       since the leak left is a quarter of the row's bound.
+       -1.98e-3 to +6.5e-5 at tt (doc/runs/stage1_leak_variants.md), and is +2.1e-4 with the wider
+       input switches of D5, at most +4.3e-4 over the eleven corners in the CI run of 8fc74f4. The
+       input pair keeps its size.
      - Rows ``stage1_leak`` (``stage1`` at reltol 1e-4, within 6e-4, every corner and crossing, and
        ``stage1_leak_mismatch`` on 5 samples), ``modulator_leak`` (``mod_dc`` at ±0.5 FS) and
        ``short_leak`` (``mod_short``), within 1e-3. ``make noise`` reruns OTA1's noise with its

@@ -32,11 +32,44 @@ The first integrator (`jurma_ota`, used by both stages, OTA1's chopper `jurma_ch
 Magic's rules, and matches its schematic in LVS. Every transistor figure below comes from the
 capacitance-extracted netlists of the three drawn cells with the other blocks as schematics
 (junction areas and estimated wire loads). Each was taken from the one clean-clone `.ci/run` of
-commit {{commit}}, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
+commit 8fc74f4, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
 and ff_hot) and `signoff/crossed.toml` (ss_hot, ff_cold and six crossings). Nothing is from the
 model yet.
 
-{{results_table}}
+| Figure | tt | Worst over the corners | Limit | Bench |
+|---|---|---|---|---|
+| Windowed DC code error at -0.5, 0, +0.5 FS | +0.012, 0.000, +0.000 %FS | +0.024 %FS (ff_hot, 0 FS); +0.037 %FS (ss_cold, INCM 0.8 V, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
+| DC code error at 0 FS, five mismatch samples | 0.000 to +0.024 %FS | | within ±0.5 %FS | `mod_dc` |
+| Analog power (VDDA, references and VCM) | 447 uW | | at most 550 uW at tt | `mod_dc` |
+| Stage-1 leak, 1 - p1, `stage1` at reltol 1e-4 | +2.1e-4 | +4.3e-4 (ff_hot), +4.2e-4 (sf_cold) | within ±6e-4 | `stage1` |
+| Stage-1 leak, five mismatch samples | +2.1e-4 to +2.3e-4 | | within ±6e-4 | `stage1` |
+| Stage-1 a1 and fit residual | 0.4994, 1.6e-5 FS | 0.4991 (fs_hot), 1.2e-4 FS (fs_hot) | 0.495 to 0.505, 2e-4 FS | `stage1` |
+| Stage-1 leak in the whole modulator's fit, ±0.5 FS | +7e-5, +1.2e-4 | +5.6e-4 (ff_hot, +0.5 FS) | within ±1e-3 | `mod_dc`, `mod_short` |
+| Code of 1/c from both stage fits | 16 | 16 at every corner | 1 to 30 | `mod_dc`, `mod_short`, `stage2` |
+| DC error the stage-1 fit predicts at ss_hot and ff_cold, ±0.5 FS | | +0.022 %FS (ff_cold, -0.5 FS) | within ±0.5 %FS | `mod_short` |
+| OTA DC gain into the integrator load, worst of two | 68.0 dB | 61.4 dB (fs_hot, INCM 1.0 V); 64.9 dB (sf_cold) | at least 60 dB | `ota_ac` |
+| OTA unity-gain bandwidth, worst of two | 42.9 MHz | 33.1 MHz (ff_hot_lowv, INCM 1.0 V) | at least 25 MHz | `ota_ac` |
+| Differential phase margin, worst of four loads | 74.1 deg | 69.6 deg (ss_cold_rclow) | at least 60 deg | `ota_ac` |
+| CMFB phase margin, worst of four loads | 70.2 deg | 68.7 deg (ff_hot_lowv) | at least 45 deg | `ota_ac` |
+| Summing node, lowest | +0.151 V | +0.003 V (ss_cold, INCM 1.0 V) | at least -0.3 V | `mod_dc` |
+| Summing node, highest | 0.703 V | 0.756 V (ss_cold, INCM 0.8 V), 0.770 V in the largest step | at most 0.8 V at ss_cold, 0.95 V at tt, 1.0 V at ff_hot | `mod_dc`, `int1_step` |
+| VCMI follower phase margin | 84.9 deg | 84.0 deg (ff_cold) | at least 60 deg | `vcmi_loop` |
+| OTA1 offset through its chopper, mean ± 3 sigma of 30 samples | -0.08 to +0.15 mV | | ±2.5 mV | `ota_offset` |
+| Comparator offset, mean ± 3 sigma of 30 samples | -23.1 to +21.7 mV | | ±30 mV | `comparator_offset` |
+| Chopper: last edge after P1 falls, input switches first on opening and closing | 1.52, 0.17, 0.21 ns | 2.13 ns (ss_cold); 0.13 ns, 0.15 ns (ff_cold) | at most 4 ns; at least 0.1 ns each | `chopclk` |
+| Chopper: margins to stage 2's top plate, CMP1's reset and P2 | 0.61, 1.54, 3.36 ns | 0.47 ns (ff_cold), 0.78 ns (ss_cold_rclow), 2.82 ns (ss_cold_rclow) | at least 0.1, 0.5 and 1 ns | `chopclk` |
+| Phase non-overlap | 1.65 ns | 1.53 ns (ff_hot_lowv) | at least 1 ns | `phases` |
+| Comparator delay, decision errors | 0.96 ns, 0 | 1.37 ns (ss_cold, ss_cold_rclow), 0 | at most 10 ns, none | `comparator` |
+| Bias settling after a 1 us supply ramp | 2.6 us | 3.3 us (ff_hot_lowv) | at most 10 us | `bias_startup` |
+| Reference current | 10.2 uA | 7.2 uA (ss_cold) | at least 5 uA | `bias_startup` |
+
+The worst column is taken over the three locked corners and, for every bench that runs there, the
+eight corners of `signoff/crossed.toml`. The OTA rows there include both ends of the 0.8 to 1.0 V
+input common-mode range. `mod_dc` ran at INCM 0.9 V and, for the input common-mode range, at the
+worst run of each figure in the sweep (below). The drawn OTA alone, with an ideal 10 uA reference
+and 1 pF a side, gives at least 60 dB and 25 MHz at tt, ss_cold and ff_hot
+(`signoff/first_integrator.toml`, row `ota_alone_gain`). `doc/jurma_ota_layout.png`,
+`doc/jurma_chop_layout.png` and `doc/jurma_sc1_layout.png` show the three cells (`make layout-png`).
 
 OTA1 is chopped to meet its offset budget: its lvt input pair alone gives a sigma of about 1.7 mV,
 against the 0.83 mV that 3 sigma of 2.5 mV allows. The chopper swaps OTA1's inputs and outputs as
@@ -52,7 +85,17 @@ MASH under 0.5 dB, and the chopped version's -2e-3 cost 2 to 5 dB. The `stage1` 
 modulator at 0.53 FS for 40 fitted clocks at reltol 1e-4 and trtol 3.5, and its fit takes the
 chopper's state as a regressor.
 
-{{leak_table}}
+| Corner | Before: CMP1 on P1, 2/0.15 input switches | After: `stage1`, CI run of 8fc74f4 |
+|---|---|---|
+| tt | -1.98e-3 (`stage1`); -2.0e-3 to -2.2e-3 (`mod_dc`) | +2.1e-4 |
+| ss_cold | within -1.2e-3 to -2.6e-3 (`mod_dc`) | +1.8e-4 |
+| ff_hot | within -1.2e-3 to -2.6e-3 (`mod_dc`) | +4.3e-4 |
+| ss_hot | -1.2e-3 (`mod_dc`) | +1.1e-4 |
+| ff_cold | -2.6e-3 (`mod_dc`) | +3.3e-4 |
+| ss_cold_rclow, ff_hot_lowv | not run | +1.1e-4, +2.3e-4 |
+| sf_cold, sf_hot | not run | +4.2e-4, +2.0e-4 |
+| fs_cold, fs_hot | not run | +0.7e-4, +1.4e-4 |
+| tt, five mismatch samples | not run | +2.1e-4 to +2.3e-4 |
 
 The "before" column is the version with CMP1 on P1 and the chopper's former 2/0.15 input switches:
 its tt value is from `stage1` (doc/runs/stage1_leak_variants.md), and the others are the range of
@@ -100,7 +143,9 @@ input levels with no mismatch samples, printing the DC codes, the power and the 
 
     make mod
 
-{{mod_time}}
+It runs the three levels side by side. On 8 cores with nothing else running it took 9.8 minutes and
+29 CPU-minutes in the clone of the CI run below (commit 8fc74f4, whose build/ already held the gm/ID
+tables and the layout, so it extracted again and simulated).
 
 The tests run the unit tests of the measurement code and `signoff run` on every configuration in
 `signoff/` (`jurma`, `crossed` and `first_integrator`, side by side):
@@ -112,7 +157,17 @@ Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), t
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
 `SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it.
 
-{{ci_time}}
+The last clean-clone `.ci/run` (of commit 8fc74f4, on 8 cores with nothing else running and an empty
+HOME) took 71.3 minutes and 527 CPU-minutes in all. That is twice the 35 minutes that the sign-off
+aims at before the model, and it is not met. The CPU time alone is 66 minutes of 8 cores, so no
+order of the runs brings it under 35 minutes. Of the 519 CPU-minutes that ngspice used, 196 are the
+16 `mod_dc` runs that the locked rows and the review's rows ask for (9 at the locked corners, 5
+mismatch samples and the 2 worst input common-mode runs), 119 the 16 `stage1` runs at the
+reference's tolerances, 115 the 33 `ota_ac` runs and 28 the 30 `ota_offset` samples
+(doc/runs/ci_cpu.md). With up to 16 runs sharing 8 cores each run takes about twice the CPU time
+it takes alone. On 2 cores we estimate more than three hours, over CI's 120 minutes; this
+estimate was not run. No time-step option holds the reference runs' accuracy (`make numerics`), so
+the time must come from the benches themselves.
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with
