@@ -2,11 +2,14 @@ JURMA stage 1 with its real loads, for the stage-1 fit
 .include analog/jurma_mod.spice
 
 * TIMING
-* 3 MHz after the 1 us supply ramp: 20 bias clocks, 4 more, then 40 fitted clocks and the one
-* after them, whose V1 the last fitted clock integrates into
+* 3 MHz after the 1 us supply ramp: 12 bias clocks (the bias settles within 3.3 us, 10 clocks, at
+* every corner), 2 more, then 32 fitted clocks and the one after them, whose V1 the last fitted
+* clock integrates into. Fitted from clock 14 on 32 clocks, the runs of the clean-clone CI of 8fc74f4
+* (clock 24 on 40) give leak1 within 2.5e-5 and a1 within 3e-5 of their own fits
+* (doc/runs/stage1_window.md).
 .param period = 333.333n
 .param start = 1u
-.param clocks = 66
+.param clocks = 48
 .param level = 0.53
 .param incm = 0.9
 .csparam period = {period}

@@ -12,8 +12,8 @@ from jurma.stage_fit import (FULL_SCALE, PERIOD, START, V1_PHASE, BITS_PHASE, Fi
                              fit_stage1, read_chop)
 
 LEVEL = 0.53            # FS, the bench's input; benches/stage1.sp sets the same
-FIRST = 24              # first fitted clock, after 20 bias clocks and 4 more
-COUNT = 40              # fitted clocks
+FIRST = 14              # first fitted clock, after 12 bias clocks and 2 more
+COUNT = 32              # fitted clocks, the fit's least
 FIGURES = ("a1", "leak1", "alternating1", "residual1", "fit_error_pct")
 
 

@@ -82,7 +82,7 @@ on the input pair's gates, which made stage 1's integrator grow (D2 of the desig
 
 leak1 = 1 - p1 is the stage-1 fit's departure from a perfect integrator. A leak of ±6e-4 costs the
 MASH under 0.5 dB, and the chopped version's -2e-3 cost 2 to 5 dB. The `stage1` bench runs the whole
-modulator at 0.53 FS for 40 fitted clocks at reltol 1e-4 and trtol 3.5, and its fit takes the
+modulator at 0.53 FS for 32 fitted clocks at reltol 1e-4 and trtol 3.5, and its fit takes the
 chopper's state as a regressor.
 
 | Corner | Before: CMP1 on P1, 2/0.15 input switches | After: `stage1`, CI run of 8fc74f4 |

@@ -1,0 +1,72 @@
+# The sign-off's run time against its budget
+
+The sign-off aims at 35 minutes on 8 cores before the model (the section "Corners and run-time
+budget" of the architecture). It is not met. This record keeps the three attempts made on it, what
+each won, and why the budget is out of reach with the runs that the locked rows and the review ask
+for, at the cost of one whole-modulator run today.
+
+## What one run costs
+
+- A `mod_dc` run (308 clocks, extracted first integrator) at the deck's own tolerances took 10.9
+  CPU-minutes at tt and 16.4 at ff_cold with at most 3 runs at once (`make numerics`, commit
+  b9bb789). The 16 `mod_dc` runs of the clean-clone CI of 8fc74f4 took 196 CPU-minutes.
+- Runs that share the machine cost more each. The stage2 run at tt, copied 1, 4, 8 and 16 times and
+  run at once by `scripts/core_share.sh` at commit 2f641c7, took 62.4, 70.3, 78.0 and 87.3
+  CPU-seconds a copy, and 8 copies ended in 83 s of wall time, 16 in 187 s. So 8 runs at once cost
+  1.25 times their CPU alone, 16 runs 1.4 times, and the three configurations side by side (up to
+  16 runs) lose about a tenth of the machine against 8 runs at once.
+
+## The floor set by the runs that must stay
+
+Whole-modulator runs in CI are those of the locked rows (9), the 5 mismatch samples and the 2 worst
+input common-mode runs: 16 `mod_dc` runs, 196 CPU-minutes as CI counted them, which is 24.5 minutes
+of 8 cores with no core ever idle. The 16 `stage1` runs that hold the leak row at every corner and
+on the mismatch samples run at the reference's tolerances, and the 33 `ota_ac` runs hold the locked
+OTA rows at 11 corners and three input common modes. Before this record's third attempt those two
+took 119 and 115 CPU-minutes, another 29 minutes of 8 cores. Any time-step option that would cut the
+`mod_dc` runs moves the DC code, leak1 or c further from the reference than the bounds allow.
+
+## Attempts
+
+### 1. Runs out of CI (commit 8fc74f4)
+
+The input common-mode ends kept only the worst run of each figure, the full DC window at ss_hot and
+ff_cold became `make sweep`, and the crossings run the short `mod_short` in place of `mod_dc`. The
+clean-clone CI took 71.3 minutes and 527 CPU-minutes (doc/runs/ci_cpu.md), with the lock's three
+corners and two more crossings than the run before it, which had taken 52 minutes.
+
+### 2. Time-step options on whole-modulator runs
+
+- trtol 14, trtol 10, bypass, trtol 14 with bypass and chgtol 1e-13 were each run at tt and ff_cold
+  against reference runs at reltol 1e-4 and trtol 3.5 (`make numerics`, commit b9bb789,
+  doc/runs/numerics.md). They cut 1 to 45% of the CPU time, and none kept the code within 0.02 %FS,
+  leak1 within 1e-4 and c within 1e-3 of the reference.
+- Gear integration (`.option method=gear`) was run once on `mod_short` at ss_hot, +0.5 FS, beside the
+  same deck with the trapezoidal rule, at commit 2f641c7: 208 CPU-seconds against 146. It is slower,
+  so it was not judged against the reference.
+
+### 3. The benches that are not whole-modulator runs (this commit)
+
+- `stage1` runs 48 clocks in place of 66, fitting 32 clocks from clock 14 in place of 40 from clock
+  24. The bias settles within 3.3 us at every corner (bias_startup), 10 clocks. Refitted on the 16
+  records of the CI of 8fc74f4, leak1 moves by at most 2.3e-5 and a1 by 2.6e-5
+  (doc/runs/stage1_window.md), and the run costs about 27% less.
+- `ota_ac` spends about 37 of every 45 seconds of its four analyses in the operating point, which
+  ngspice solves again before each ac run and reaches only by gmin stepping (5765 Newton
+  iterations at tt). We tried, on the tt deck of the CI of 8fc74f4:
+  - the transient operating point (`optran 0 0 0 100n 10u 0`): 4 s, but it stops with the DC servos
+    unsettled, output common mode 0.9 V off, and the bench's own operating-point check refused it
+    at tt, ss_cold with INCM 0.8 V and ff_hot with INCM 1.0 V;
+  - spice3 gmin stepping with 10 steps, with and without the first Newton run: it failed, and so did
+    source stepping after it;
+  - the KLU solver: it cannot take the deck's `.nodeset` lines, and without them gmin and source
+    stepping failed;
+  - a second `op` without `reset`: ngspice starts it again from the junction guesses, and it took as
+    long as the first.
+  None is kept, so `ota_ac` is unchanged.
+
+## Where it stands
+
+The clean-clone CI after the third attempt is in the README and doc/runs/ci_cpu.md. The budget
+stays in `signoff/pending` as `ci_budget`, with its best figure. It needs a cheaper whole-modulator
+run that still holds the reference, which none of the options above gives.
