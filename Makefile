@@ -65,15 +65,25 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any of them did. The configurations run at
-# the same time, jurma first, so that the small ones fill the cores that its last runs leave idle;
-# each one's output is printed whole when all have ended.
+# the same time, and each one's output is printed whole when all have ended. They share the
+# machine's cores, 5 in 8 to jurma and the rest to crossed, so that no more runs go at once than
+# there are cores: 16 runs at once on 8 cores cost each run a fifth more CPU than 8 at once
+# (doc/runs/ci_budget.md). first_integrator's few short runs take one more.
 SIGNOFF_ORDER := signoff/jurma.toml $(filter-out signoff/jurma.toml,$(CONFIGS))
+CORES ?= $(shell nproc)
+JURMA_JOBS := $(shell echo $$(( ($(CORES) * 5 + 4) / 8 )))
+CROSSED_JOBS := $(shell echo $$(( $(CORES) - ($(CORES) * 5 + 4) / 8 > 0 ? $(CORES) - ($(CORES) * 5 + 4) / 8 : 1 )))
 
 signoff: gmid extract
 	mkdir -p build/logs
 	status=0; pids=""; \
 	for config in $(SIGNOFF_ORDER); do \
-		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		case $$config in \
+			signoff/jurma.toml) jobs=$(JURMA_JOBS) ;; \
+			signoff/crossed.toml) jobs=$(CROSSED_JOBS) ;; \
+			*) jobs=1 ;; \
+		esac; \
+		$(SIGNOFF) run $$config -j $$jobs > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 		sleep 2; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

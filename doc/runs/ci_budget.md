@@ -10,11 +10,12 @@ for, at the cost of one whole-modulator run today.
 - A `mod_dc` run (308 clocks, extracted first integrator) at the deck's own tolerances took 10.9
   CPU-minutes at tt and 16.4 at ff_cold with at most 3 runs at once (`make numerics`, commit
   b9bb789). The 16 `mod_dc` runs of the clean-clone CI of 8fc74f4 took 196 CPU-minutes.
-- Runs that share the machine cost more each. The stage2 run at tt, copied 1, 4, 8 and 16 times and
-  run at once by `scripts/core_share.sh` at commit 2f641c7, took 62.4, 70.3, 78.0 and 87.3
-  CPU-seconds a copy, and 8 copies ended in 83 s of wall time, 16 in 187 s. So 8 runs at once cost
-  1.25 times their CPU alone, 16 runs 1.4 times, and the three configurations side by side (up to
-  16 runs) lose about a tenth of the machine against 8 runs at once.
+- Runs that share the machine cost more each. `scripts/core_share.sh` ran the stage2 deck at tt of
+  the CI of 8fc74f4 as 1, 4, 8 and 16 copies at once, at commit e6fa612 with nothing else heavy
+  running: 68.6, 72.9, 75.7 and 91.3 CPU-seconds a copy, and 8 copies ended in 90 s of wall time,
+  16 in 198 s. So a run costs about 1.1 times its CPU alone with 8 at once and 1.33 times with 16,
+  and the three configurations side by side (up to 16 runs) lose about a fifth of the machine
+  against 8 runs at once.
 
 ## The floor set by the runs that must stay
 
@@ -51,9 +52,10 @@ corners and two more crossings than the run before it, which had taken 52 minute
   24. The bias settles within 3.3 us at every corner (bias_startup), 10 clocks. Refitted on the 16
   records of the CI of 8fc74f4, leak1 moves by at most 2.3e-5 and a1 by 2.6e-5
   (doc/runs/stage1_window.md), and the run costs about 27% less.
-- `ota_ac` spends about 37 of every 45 seconds of its four analyses in the operating point, which
-  ngspice solves again before each ac run and reaches only by gmin stepping (5765 Newton
-  iterations at tt). We tried, on the tt deck of the CI of 8fc74f4:
+- `ota_ac` took 184 CPU-seconds alone at tt. Its four operating points, which ngspice solves again
+  before each ac run and reaches only by gmin stepping, take 37 s each (5765 Newton iterations),
+  reading the netlists 14 s and the four sweeps a few seconds. We tried, on the tt deck of the CI
+  of 8fc74f4, run by hand with `ngspice -b`:
   - the transient operating point (`optran 0 0 0 100n 10u 0`): 4 s, but it stops with the DC servos
     unsettled, output common mode 0.9 V off, and the bench's own operating-point check refused it
     at tt, ss_cold with INCM 0.8 V and ff_hot with INCM 1.0 V;
@@ -64,6 +66,9 @@ corners and two more crossings than the run before it, which had taken 52 minute
   - a second `op` without `reset`: ngspice starts it again from the junction guesses, and it took as
     long as the first.
   None is kept, so `ota_ac` is unchanged.
+- `make signoff` gives `signoff run` a share of the cores for each configuration (`-j`): 5 in 8 to
+  `jurma`, the rest to `crossed` and one to `first_integrator`, so that about as many runs go at
+  once as there are cores. Before, each configuration took every core, and up to 16 runs shared 8.
 
 ## Where it stands
 
