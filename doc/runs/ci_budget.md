@@ -65,6 +65,13 @@ corners and two more crossings than the run before it, which had taken 52 minute
     stepping failed;
   - a second `op` without `reset`: ngspice starts it again from the junction guesses, and it took as
     long as the first.
+  - `.nodeset` on every node at the values of the solved tt point: the operating point took 193
+    Newton iterations and 1.4 s at tt, and 22 iterations at ff_hot with INCM 1.0 V, but at ss_cold
+    the tt values sent it back to gmin stepping. So only the corner's own solution makes a good
+    start, and a deck can't take one found at run time: neither `reset` nor `mc_source` reads an
+    included file again, which we checked on a two-resistor deck. A command bench that solves the
+    point once and writes the nodesets for a second ngspice run would cut a run to about 75 s, but
+    it would take the locked OTA rows off the checks that signoff makes of a deck's log.
   None is kept, so `ota_ac` is unchanged.
 - `make signoff` gives `signoff run` a share of the cores for each configuration (`-j`): 5 in 8 to
   `jurma`, the rest to `crossed` and one to `first_integrator`, so that about as many runs go at
