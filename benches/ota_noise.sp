@@ -165,9 +165,9 @@ else
     let part_{$dev} = part * 1e6
   end
   foreach dev xiap xian xibp xibn
-    let part = {$band}.inoise_total.m.xch1.{$dev}.msky130_fd_pr__nfet_01v8
+    let part = {$band}.inoise_total.m.xch1.{$dev}.msky130_fd_pr__nfet_01v8_lvt
     let listed = listed + part^2
-    let sampled_chopper = sampled_chopper + {$plates}.onoise_total.m.xch1.{$dev}.msky130_fd_pr__nfet_01v8^2
+    let sampled_chopper = sampled_chopper + {$plates}.onoise_total.m.xch1.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
     let part_{$dev} = part * 1e6
   end
   foreach dev xoapn xoann xobpn xobnn

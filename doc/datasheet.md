@@ -133,6 +133,6 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 - The reference current of the constant-gm bias runs from 7.2 uA at ss_cold to 14.3 uA at ff_hot,
   and the OTA tails follow it.
 - Analog power at ff_hot and 1.9 V is 664 uW. The power limit applies at 1.8 V and 27 C only.
-- OTA1's sampled thermal noise with its chopper held in one state is 22.6 uV at tt and 24.2 uV at
-  ss_hot against the 16 uV budgeted (`.noise` estimate, schematic, with the former 2/0.15 input
-  switches). The model's SNDR and the trim procedure are not measured yet.
+- OTA1's sampled thermal noise with its chopper held in one state is 22.0 uV at tt and 23.4 uV at
+  ss_hot against the 16 uV budgeted, 5.7 and 7.7 uV of it from the chopper's switches (`make noise`,
+  a `.noise` estimate on the schematic, with the 4/0.15 lvt input switches). The model's SNDR and the trim procedure are not measured yet.

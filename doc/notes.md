@@ -70,7 +70,8 @@ Failures met while building the first cut, each with its cause and fix.
   failed. Each run's plot is captured with `$curplot`.
 - **OTA1 sampled thermal noise over budget.** Referred to the OTA's input and folded by sampling,
   the signal-path devices give 22.6 uV at tt and 23.7 uV at ss_hot, against 16 uV budgeted, while
-  flicker is within its budget. Settling has a large margin (a residual of 0.003 of 2^-11 at
+  flicker is within its budget. With the chopper and its 4/0.15 lvt input switches, held in one
+  state, OTA1 and the chopper give 22.0 uV at tt and 23.4 uV at ss_hot (`make noise`). Settling has a large margin (a residual of 0.003 of 2^-11 at
   ss_cold), so a narrower OTA1 bandwidth or sinks at a lower gm/ID can recover it. This is open and
   matters to the model's SNDR.
 
@@ -344,3 +345,19 @@ Failures met while building the first cut, each with its cause and fix.
   missed the tt-only power row, were read as failed. The sweep keeps their figures and names the
   missed row in its table.
 
+- **Gear integration is slower.** `.option method=gear` made `mod_short` at ss_hot, +0.5 FS, take
+  208 CPU-seconds against 146 with the trapezoidal rule, so it was not judged against the reference
+  (doc/runs/ci_budget.md).
+- **ota_ac's operating point by transient is wrong.** ngspice's transient operating point
+  (`optran`) reached a point in 4 s against 37 s of gmin stepping, but with the DC servos unsettled:
+  output common mode 0.9 V off and negative saturation margins. The bench's operating-point check
+  printed `op_ok = 0` at tt, ss_cold and ff_hot, so the gmin-stepped point stays.
+- **Up to 16 runs on 8 cores.** Each configuration ran with every core, so a run cost a fifth more
+  CPU than with 8 at once. `make signoff` now gives each configuration its share of the cores.
+
+## Recorded runs after a circuit change
+
+- **ota_noise named the former switches.** After the chopper's input switches became lvt nfets,
+  `make noise` failed with "RHS ... msky130_fd_pr__nfet_01v8 invalid": the bench read the noise of
+  XIAP to XIBN under the standard nfet's model name. The bench now reads them as lvt devices, and
+  the run was made again.
