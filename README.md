@@ -114,7 +114,7 @@ These sit outside CI, and each writes its output to `doc/runs/`:
 | `make sweep` | `mod_dc` over the DC window at ss_hot and ff_cold, and at ss_cold and ff_hot at both input common-mode ends | DC code error -0.025 to +0.037 %FS, summing node 0.003 to 0.812 V, leak1 +6e-5 to +7.7e-4 (ff_hot, INCM 1.0 V, +0.5 FS), code of 1/c 16 in every fitted run (doc/runs/sweep.md, commit 06b85d2, extracted) |
 | `make numerics` | `mod_dc` at tt and ff_cold, +0.5 FS, against reference runs at reltol 1e-4 and trtol 3.5, for each time-step option | no option, and not the deck's own tolerances, keeps c within 1e-3 of the reference; the deck's own move c by 1.3e-3 at tt and 2.5e-3 at ff_cold (doc/runs/numerics.md, commit b9bb789, extracted) |
 | `make step` | the first integrator's largest step with OTA1 in its chopper | slewing ends 50.6 ns after PHI2 rises at ss_cold with INCM 0.8 V, the summing nodes stay within 0.15 to 0.77 V, and 0.005 of 2^-11 is left when PHI2 falls (extracted) |
-| `make noise` | `.noise` of OTA1 in its integration-phase hold, chopper held in one state | sampled thermal noise 22.0 uV at tt and 23.4 uV at ss_hot against the 16 uV budget, 5.7 and 7.7 uV of it from the chopper's switches; in-band flicker 15.1 uV at tt, which the chopper moves to fs/2 (schematic, an estimate, commit 6ed1ffc with the bench's device names corrected) |
+| `make noise` | `.noise` of OTA1 in its integration-phase hold, chopper held in one state | sampled thermal noise 22.0 uV at tt and 23.4 uV at ss_hot against the 16 uV budget, 5.7 and 7.7 uV of it from the chopper's switches; in-band flicker 15.1 uV at tt, which the chopper moves to fs/2 (schematic, an estimate, commit 39c6481) |
 | `make switches` | on-resistance of each kind of switch over the levels it passes | the chopper's input switches 0.87 kOhm at 0.77 V at ss_cold (schematic devices) |
 
 The sweep's ff_hot runs name the power row as missed, because `signoff sim` judges every row of the
