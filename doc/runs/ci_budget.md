@@ -73,9 +73,21 @@ corners and two more crossings than the run before it, which had taken 52 minute
     point once and writes the nodesets for a second ngspice run would cut a run to about 75 s, but
     it would take the locked OTA rows off the checks that signoff makes of a deck's log.
   None is kept, so `ota_ac` is unchanged.
-- `make signoff` gives `signoff run` a share of the cores for each configuration (`-j`): 5 in 8 to
-  `jurma`, the rest to `crossed` and one to `first_integrator`, so that about as many runs go at
-  once as there are cores. Before, each configuration took every core, and up to 16 runs shared 8.
+- `make signoff` gives `signoff run` a share of the cores for each configuration (`-j`). Before,
+  each configuration took every core, and up to 16 runs shared 8.
+  - With 5 in 8 to `jurma`, 3 to `crossed` and 1 to `first_integrator`, the clean-clone CI of
+    6ed1ffc (with the shorter `stage1`) took 65.1 minutes and 446 CPU-minutes, against 71.3 and
+    527. `crossed` ended after 49 minutes and `jurma` after 60: its CPU time was 300 minutes to
+    `crossed`'s 140, and its `mod_dc` run for the lowest summing node at INCM 1.0 V started only
+    after 48 minutes, because its row stood after the block benches' rows.
+  - That row now stands beside the other input common-mode run.
+  - With 6 in 8 to `jurma` and 3 in 8 to `crossed`, the clean-clone CI of 1c6c22a took 68.2
+    minutes and 473 CPU-minutes. Nine runs shared eight cores, so every `mod_dc` run took 13 to 17
+    minutes of wall time against about 11.5, and `crossed` ended after 62 minutes. The share went
+    back to 5 and 3 in 8.
+  - At 5 in 8, `jurma`'s 300 CPU-minutes alone take 60 minutes, while `crossed` ends after about
+    49 and leaves its cores idle. A static share can't do better than that without moving work
+    between the configurations.
 
 ## Where it stands
 
