@@ -217,8 +217,11 @@ Cases from the review of the drawn first integrator
        the summing node and the DC error that the stage-1 fit predicts at ss_hot and ff_cold. The
        full DC window there and the input common-mode runs that left CI are ``make sweep``. The
        time-step options were judged against reference runs at reltol 1e-4 and trtol 3.5.
-     - The clean-clone CI run of 8fc74f4 took 71.3 minutes and 527 CPU-minutes on 8 cores, twice
-       the 35 minutes aimed at, so this finding stays open (doc/runs/ci_cpu.md). No time-step option
+     - The clean-clone CI run of 8fc74f4 took 71.3 minutes and 527 CPU-minutes on 8 cores. After
+       three recorded attempts (doc/runs/ci_budget.md: runs moved to the sweep, time-step options
+       and Gear, a shorter ``stage1`` and the cores shared between the configurations) the best run
+       took 65.1 minutes (6ed1ffc) and the last 74.4 (d67ac3a), against the 35 aimed at, so this
+       finding stays open (doc/runs/ci_cpu.md). No time-step option
        keeps c within 1e-3 of the reference (``make numerics``, doc/runs/numerics.md). ``make
        sweep`` (doc/runs/sweep.md) holds the runs that left CI.
    * - D2
@@ -228,8 +231,8 @@ Cases from the review of the drawn first integrator
        froze a V1-dependent charge.
      - blocks sndr at ff_cold
      - CMP1 is clocked from P1D and resets a few ns after the swap. leak1 on ``stage1`` went from
-       -1.98e-3 to +6.5e-5 at tt (doc/runs/stage1_leak_variants.md), and is +2.1e-4 with the wider
-       input switches of D5, at most +4.3e-4 over the eleven corners in the CI run of 8fc74f4. The
+       -1.98e-3 to +6.5e-5 at tt (doc/runs/stage1_leak_variants.md), and is +2.3e-4 with the wider
+       input switches of D5, at most +4.3e-4 over the eleven corners in the CI run of d67ac3a. The
        input pair keeps its size.
      - Rows ``stage1_leak`` (``stage1`` at reltol 1e-4, within 6e-4, every corner and crossing, and
        ``stage1_leak_mismatch`` on 5 samples), ``modulator_leak`` (``mod_dc`` at ±0.5 FS) and

@@ -31,9 +31,10 @@ The first integrator (`jurma_ota`, used by both stages, OTA1's chopper `jurma_ch
 `jurma_sc1`) is drawn by the scripts in `layout/`. It has no DRC error in the kit's KLayout deck or
 Magic's rules, and matches its schematic in LVS. Every transistor figure below comes from the
 capacitance-extracted netlists of the three drawn cells with the other blocks as schematics
-(junction areas and estimated wire loads). Each was taken from the one clean-clone `.ci/run` of
-commit 8fc74f4, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
-and ff_hot) and `signoff/crossed.toml` (ss_hot, ff_cold and six crossings). Nothing is from the
+(junction areas and estimated wire loads). Each was taken from the clean-clone `.ci/run` of
+commit d67ac3a, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
+and ff_hot) and `signoff/crossed.toml` (ss_hot, ff_cold and six crossings). The runs of 6ed1ffc and
+1c6c22a gave the same figures to the last digit. Nothing is from the
 model yet.
 
 | Figure | tt | Worst over the corners | Limit | Bench |
@@ -41,9 +42,9 @@ model yet.
 | Windowed DC code error at -0.5, 0, +0.5 FS | +0.012, 0.000, +0.000 %FS | +0.024 %FS (ff_hot, 0 FS); +0.037 %FS (ss_cold, INCM 0.8 V, -0.5 FS) | within ±0.5 %FS | `mod_dc` |
 | DC code error at 0 FS, five mismatch samples | 0.000 to +0.024 %FS | | within ±0.5 %FS | `mod_dc` |
 | Analog power (VDDA, references and VCM) | 447 uW | | at most 550 uW at tt | `mod_dc` |
-| Stage-1 leak, 1 - p1, `stage1` at reltol 1e-4 | +2.1e-4 | +4.3e-4 (ff_hot), +4.2e-4 (sf_cold) | within ±6e-4 | `stage1` |
+| Stage-1 leak, 1 - p1, `stage1` at reltol 1e-4 | +2.3e-4 | +4.3e-4 (ff_hot), +4.1e-4 (sf_cold) | within ±6e-4 | `stage1` |
 | Stage-1 leak, five mismatch samples | +2.1e-4 to +2.3e-4 | | within ±6e-4 | `stage1` |
-| Stage-1 a1 and fit residual | 0.4994, 1.6e-5 FS | 0.4991 (fs_hot), 1.2e-4 FS (fs_hot) | 0.495 to 0.505, 2e-4 FS | `stage1` |
+| Stage-1 a1 and fit residual | 0.4994, 1.4e-5 FS | 0.4991 (fs_hot), 1.4e-4 FS (fs_hot) | 0.495 to 0.505, 2e-4 FS | `stage1` |
 | Stage-1 leak in the whole modulator's fit, ±0.5 FS | +7e-5, +1.2e-4 | +5.6e-4 (ff_hot, +0.5 FS) | within ±1e-3 | `mod_dc`, `mod_short` |
 | Code of 1/c from both stage fits | 16 | 16 at every corner | 1 to 30 | `mod_dc`, `mod_short`, `stage2` |
 | DC error the stage-1 fit predicts at ss_hot and ff_cold, ±0.5 FS | | +0.022 %FS (ff_cold, -0.5 FS) | within ±0.5 %FS | `mod_short` |
@@ -85,16 +86,16 @@ MASH under 0.5 dB, and the chopped version's -2e-3 cost 2 to 5 dB. The `stage1` 
 modulator at 0.53 FS for 32 fitted clocks at reltol 1e-4 and trtol 3.5, and its fit takes the
 chopper's state as a regressor.
 
-| Corner | Before: CMP1 on P1, 2/0.15 input switches | After: `stage1`, CI run of 8fc74f4 |
+| Corner | Before: CMP1 on P1, 2/0.15 input switches | After: `stage1`, CI run of d67ac3a |
 |---|---|---|
-| tt | -1.98e-3 (`stage1`); -2.0e-3 to -2.2e-3 (`mod_dc`) | +2.1e-4 |
+| tt | -1.98e-3 (`stage1`); -2.0e-3 to -2.2e-3 (`mod_dc`) | +2.3e-4 |
 | ss_cold | within -1.2e-3 to -2.6e-3 (`mod_dc`) | +1.8e-4 |
 | ff_hot | within -1.2e-3 to -2.6e-3 (`mod_dc`) | +4.3e-4 |
-| ss_hot | -1.2e-3 (`mod_dc`) | +1.1e-4 |
+| ss_hot | -1.2e-3 (`mod_dc`) | +1.2e-4 |
 | ff_cold | -2.6e-3 (`mod_dc`) | +3.3e-4 |
-| ss_cold_rclow, ff_hot_lowv | not run | +1.1e-4, +2.3e-4 |
-| sf_cold, sf_hot | not run | +4.2e-4, +2.0e-4 |
-| fs_cold, fs_hot | not run | +0.7e-4, +1.4e-4 |
+| ss_cold_rclow, ff_hot_lowv | not run | +1.1e-4, +2.2e-4 |
+| sf_cold, sf_hot | not run | +4.1e-4, +2.1e-4 |
+| fs_cold, fs_hot | not run | +0.7e-4, +1.7e-4 |
 | tt, five mismatch samples | not run | +2.1e-4 to +2.3e-4 |
 
 The "before" column is the version with CMP1 on P1 and the chopper's former 2/0.15 input switches:
@@ -147,7 +148,8 @@ It runs the three levels side by side. On 8 cores with nothing else running it t
 tables and the layout, so it extracted again and simulated).
 
 The tests run the unit tests of the measurement code and `signoff run` on every configuration in
-`signoff/` (`jurma`, `crossed` and `first_integrator`, side by side):
+`signoff/` (`jurma`, `crossed` and `first_integrator`, side by side, with 5, 3 and 1 of every 8
+cores):
 
     make test
 
@@ -156,17 +158,19 @@ Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), t
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
 `SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it.
 
-The last clean-clone `.ci/run` (of commit 8fc74f4, on 8 cores with nothing else running and an empty
-HOME) took 71.3 minutes and 527 CPU-minutes in all. That is twice the 35 minutes that the sign-off
-aims at before the model, and it is not met. The CPU time alone is 66 minutes of 8 cores, so no
-order of the runs brings it under 35 minutes. Of the 519 CPU-minutes that ngspice used, 196 are the
-16 `mod_dc` runs that the locked rows and the review's rows ask for (9 at the locked corners, 5
-mismatch samples and the 2 worst input common-mode runs), 119 the 16 `stage1` runs at the
-reference's tolerances, 115 the 33 `ota_ac` runs and 28 the 30 `ota_offset` samples
-(doc/runs/ci_cpu.md). With up to 16 runs sharing 8 cores each run takes about twice the CPU time
-it takes alone. On 2 cores we estimate more than three hours, over CI's 120 minutes; this
-estimate was not run. No time-step option holds the reference runs' accuracy (`make numerics`), so
-the time must come from the benches themselves.
+The last clean-clone `.ci/run` (of commit d67ac3a, on 8 cores with nothing else running and an empty
+HOME) took 74.4 minutes and 504 CPU-minutes in all, and the best of this issue's three (6ed1ffc)
+took 65.1 minutes and 446 CPU-minutes, with the same figures; the machine's speed moves by about
+13% from one run to the next. Both miss the 35 minutes that the sign-off aims at before the
+model, after three recorded attempts (doc/runs/ci_budget.md). The 16 `mod_dc` runs that the locked
+rows and the review's rows ask for (9 at the locked corners, 5 mismatch samples and the 2 worst input
+common-mode runs) cost 181 to 194 CPU-minutes, 23 to 24 minutes of 8 cores even with no core idle;
+the 16 `stage1` runs at the reference's tolerances cost 84 to 94 and the 33 `ota_ac` runs 91 to 106
+(doc/runs/ci_cpu.md). Sixteen runs sharing 8 cores cost each about a third more CPU than one run
+alone, eight about a tenth more (`scripts/core_share.sh`). On 2 cores we estimate about four hours
+(504 CPU-minutes over 2 cores), over CI's 120 minutes; this estimate was not run. No time-step
+option holds the reference runs' accuracy (`make numerics`), and Gear integration is slower, so the
+time must come from a cheaper whole-modulator run.
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with

@@ -10,7 +10,7 @@ from the 5-bit trim code.
 The first integrator (`jurma_ota`, which both stages use, OTA1's chopper `jurma_chop` and
 `jurma_sc1`) is drawn, and every transistor figure here is from its capacitance-extracted netlist
 with the other blocks as schematics (junction areas and estimated wire loads). Each names the bench that made it. The tables come from
-the one clean-clone `.ci/run` of commit 8fc74f4 (`signoff run` on `signoff/jurma.toml` and
+the clean-clone `.ci/run` of commit d67ac3a (`signoff run` on `signoff/jurma.toml` and
 `signoff/crossed.toml`), whose figures are kept in `build/signoff/*/spec/values.csv` of that run.
 Nothing is from the model yet.
 
@@ -38,9 +38,9 @@ both temperature ends.
 | DC code error, largest magnitude of -0.5, 0, +0.5 FS (%FS) | 0.012 | 0.012 | 0.024 | | 0.5 | `mod_dc` |
 | DC error the stage-1 fit predicts, ±0.5 FS (%FS) | | | | 0.022 (ff_cold) | 0.5 | `mod_short` |
 | Analog power (uW) | 447 | | | | 550 at tt | `mod_dc` |
-| Stage-1 leak, `stage1` at reltol 1e-4 | +2.1e-4 | +1.8e-4 | +4.3e-4 | +4.2e-4 (sf_cold) | ±6e-4 | `stage1` |
+| Stage-1 leak, `stage1` at reltol 1e-4 | +2.3e-4 | +1.8e-4 | +4.3e-4 | +4.1e-4 (sf_cold) | ±6e-4 | `stage1` |
 | Stage-1 a1 | 0.4994 | 0.4995 | 0.4991 | 0.4991 (fs_hot) | 0.495 to 0.505 | `stage1` |
-| Stage-1 fit residual (FS rms) | 1.6e-5 | 1.3e-5 | 5.7e-5 | 1.2e-4 (fs_hot) | 2e-4 | `stage1` |
+| Stage-1 fit residual (FS rms) | 1.4e-5 | 1.2e-5 | 5.8e-5 | 1.4e-4 (fs_hot) | 2e-4 | `stage1` |
 | Stage-1 leak in the whole modulator's fit, worst of ±0.5 FS | +1.2e-4 | +3.7e-4 | +5.6e-4 | +4.2e-4 (ff_cold) | ±1e-3 | `mod_dc`, `mod_short` |
 | Code nearest 1/c, both stage fits and stage 2 alone | 16 | 16 | 16 | 16 | 1 to 30 | `mod_dc`, `mod_short`, `stage2` |
 | Stage-2 fit residual, worst of ±0.5 FS (FS rms) | 1.0e-4 | 1.8e-4 | 2.0e-4 | 0.9e-4 | 1e-3 | `mod_dc`, `mod_short` |
@@ -79,7 +79,7 @@ Mismatch, 30 fixed-seed samples at tt (5 for the whole modulator and for stage 1
 | Comparator offset (mV) | -23.1 to +21.7 | ±30 | `comparator_offset` |
 | DC code error at 0 FS, five samples (%FS) | 0.000 to +0.024 (range) | ±0.5 each | `mod_dc` |
 | Stage-1 leak, five samples | +2.1e-4 to +2.3e-4 (range) | ±6e-4 each | `stage1` |
-| Stage-1 a1 and residual, five samples | 0.4992 to 0.4995, 1.3e-5 to 1.6e-5 FS | 0.495 to 0.505, 2e-4 FS | `stage1` |
+| Stage-1 a1 and residual, five samples | 0.4992 to 0.4995, 1.3e-5 to 1.5e-5 FS | 0.495 to 0.505, 2e-4 FS | `stage1` |
 
 Without the chopper the offset bench gave a sigma of 2.1 mV (19 samples, a scratch copy with the
 chopper held in one state; doc/runs/ota1_offset_attempts.md). The stage-1 fit's alternating term,

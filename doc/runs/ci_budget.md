@@ -46,12 +46,12 @@ corners and two more crossings than the run before it, which had taken 52 minute
   same deck with the trapezoidal rule, at commit 2f641c7: 208 CPU-seconds against 146. It is slower,
   so it was not judged against the reference.
 
-### 3. The benches that are not whole-modulator runs (this commit)
+### 3. The benches that are not whole-modulator runs, and the cores (e6fa612 to d67ac3a)
 
 - `stage1` runs 48 clocks in place of 66, fitting 32 clocks from clock 14 in place of 40 from clock
   24. The bias settles within 3.3 us at every corner (bias_startup), 10 clocks. Refitted on the 16
   records of the CI of 8fc74f4, leak1 moves by at most 2.3e-5 and a1 by 2.6e-5
-  (doc/runs/stage1_window.md), and the run costs about 27% less.
+  (doc/runs/stage1_window.md). The 16 runs took 84 CPU-minutes in the CI of 6ed1ffc against 119.
 - `ota_ac` took 184 CPU-seconds alone at tt. Its four operating points, which ngspice solves again
   before each ac run and reaches only by gmin stepping, take 37 s each (5765 Newton iterations),
   reading the netlists 14 s and the four sweeps a few seconds. We tried, on the tt deck of the CI
@@ -85,12 +85,18 @@ corners and two more crossings than the run before it, which had taken 52 minute
     minutes and 473 CPU-minutes. Nine runs shared eight cores, so every `mod_dc` run took 13 to 17
     minutes of wall time against about 11.5, and `crossed` ended after 62 minutes. The share went
     back to 5 and 3 in 8.
+  - With 5 and 3 in 8 and the rows in their new order, the clean-clone CI of d67ac3a took 74.4
+    minutes and 504 CPU-minutes. Its runs gave the same figures as those of 6ed1ffc to the last
+    digit, but each took more CPU time (`mod_dc` 194 CPU-minutes against 181), so the machine's
+    speed, not the order, made the difference: run time here moves by about 13% from one run
+    to the next.
   - At 5 in 8, `jurma`'s 300 CPU-minutes alone take 60 minutes, while `crossed` ends after about
     49 and leaves its cores idle. A static share can't do better than that without moving work
     between the configurations.
 
 ## Where it stands
 
-The clean-clone CI after the third attempt is in the README and doc/runs/ci_cpu.md. The budget
-stays in `signoff/pending` as `ci_budget`, with its best figure. It needs a cheaper whole-modulator
+After the third attempt the best clean-clone CI took 65.1 minutes and 446 CPU-minutes (6ed1ffc),
+and the last 74.4 minutes and 504 CPU-minutes (d67ac3a, doc/runs/ci_cpu.md), against 71.3 and 527
+before. The budget stays in `signoff/pending` as `ci_budget`, with its best figure. It needs a cheaper whole-modulator
 run that still holds the reference, which none of the options above gives.
