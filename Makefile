@@ -73,7 +73,7 @@ pytest:
 SIGNOFF_ORDER := signoff/jurma.toml $(filter-out signoff/jurma.toml,$(CONFIGS))
 CORES ?= $(shell nproc)
 JURMA_JOBS := $(shell echo $$(( ($(CORES) * 5 + 4) / 8 )))
-CROSSED_JOBS := $(shell echo $$(( $(CORES) - ($(CORES) * 5 + 4) / 8 > 0 ? $(CORES) - ($(CORES) * 5 + 4) / 8 : 1 )))
+CROSSED_JOBS := $(shell echo $$(( $(CORES) > $(JURMA_JOBS) ? $(CORES) - $(JURMA_JOBS) : 1 )))
 
 signoff: gmid extract
 	mkdir -p build/logs
