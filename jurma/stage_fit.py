@@ -187,6 +187,7 @@ def fit(v1, v2, y1, y2, a1=None, chop=None):
         "stage2_ky": ky,
         "stage2_kd": kd,
         "leak2": float(1 - weights["v2"]),
+        "offset2": float(weights["constant"]),
         "coefficient": a1 * kv / kd if kd else None,
         "inverse": inverse,
         "code_inverse": code_for_gain(inverse),
