@@ -157,13 +157,20 @@ def read_bits(path, clocks, trace=False):
 
 
 # RUNNING
-def run(parameters, clocks, level=0.0, amplitude=0.0, cycles=0, *, workdir, trace=False):
-    """Run the model on x[n] = level + amplitude sin(2 pi cycles n / clocks) for n below clocks."""
+def run(parameters, clocks, level=0.0, amplitude=0.0, cycles=0, period=None, *, workdir, trace=False):
+    """Run the model on x[n] = level + amplitude sin(2 pi cycles n / period) for n below clocks.
+
+    The sine's period is the record's length unless given, for a record one clock longer than
+    the spectrum's.
+    """
     texts = parameter_texts(parameters)
     clocks = _integer("clocks", clocks)
     cycles = _integer("cycles", cycles)
+    period = clocks if period is None else _integer("period", period)
     if clocks < 1:
         raise ModelError(f"clocks is {clocks}, the model needs at least one")
+    if period < 1:
+        raise ModelError(f"period is {period}, the sine needs at least one clock")
     level = _number("level", level)
     amplitude = _number("amplitude", amplitude)
 
@@ -176,7 +183,7 @@ def run(parameters, clocks, level=0.0, amplitude=0.0, cycles=0, *, workdir, trac
 
     command = [VVP, "-n", str(image)] + [f"+{name}={text}" for name, text in texts.items()]
     command += [f"+clocks={clocks}", f"+level={level!r}", f"+amplitude={amplitude!r}", f"+cycles={cycles}",
-                f"+out={out}", f"+trace={int(bool(trace))}"]
+                f"+period={period}", f"+out={out}", f"+trace={int(bool(trace))}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
     except FileNotFoundError:

@@ -12,7 +12,11 @@ from jurma import spectrum, trim
 from jurma.blocks import BlockError, run_blocks
 from jurma.combiner import TRIM_UNTRIMMED, cancel, trim_gain
 from jurma.model import ModelError, run
-from jurma.stage_fit import FULL_SCALE
+from jurma.stage_fit import FULL_SCALE, code_for_gain
+
+# SCALED COEFFICIENTS
+# stage 2's weight on V1 is scaled so that c reads these, and the procedure must follow
+SCALED = {"low": 0.96, "high": 1.04}
 
 # FINE SWEEP
 # g from 0.85 to 1.15 in steps of 1e-4, a sixty-fifth of a trim step, for the least in-band noise
@@ -78,45 +82,83 @@ def spectra_figures(y1, y2, code):
     }
 
 
+def coefficient(parameters):
+    return parameters["a1"] * parameters["kv"] / parameters["kd"]
+
+
+def procedure(parameters, folder):
+    """The trim procedure on the model's captures; its result, or None and the refusal."""
+    def capture(level, clocks):
+        result = run(parameters, clocks, level=level, workdir=folder)
+        return result.y1, result.y2
+
+    try:
+        return trim.trim(capture), None
+    except trim.TrimError as refusal:
+        return None, str(refusal)
+
+
 def model_bench(header, netlist, folder, temperature, seed):
+    """Figures by name, the model's parameters, the block figures, and notes to print."""
     parameters, blocks = run_blocks(header, netlist, folder, temperature, seed)
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
+    notes = []
+    figures = {}
 
-    def capture(level, clocks):
-        result = run(parameters, clocks, level=level, workdir=model_folder)
-        return result.y1, result.y2
+    # TRIM
+    # A part that the procedure refuses gets no code and keeps its reset code.
+    result, refusal = procedure(parameters, model_folder)
+    if result is None:
+        code = TRIM_UNTRIMMED
+        notes.append(f"model: the trim procedure refused ({refusal}), so the part keeps its reset code "
+                     f"{TRIM_UNTRIMMED} and trim_code is not printed")
+    else:
+        code = result.code
+        trim.write_code(result, folder / "trim_code.txt")
+        figures.update({"trim_code": code, "fitted_gain": result.gain, "offset_code": result.offset})
 
-    procedure = trim.trim(capture)
-    trim.write_code(procedure, folder / "trim_code.txt")
-
+    # SPECTRA
     # one clock more than the record, because the combiner's first output has no history
     sine = run(parameters, spectrum.RECORD + 1, amplitude=spectrum.SIGNAL_AMPLITUDE,
                cycles=spectrum.SIGNAL_BIN, period=spectrum.RECORD, workdir=model_folder)
-    figures = spectra_figures(sine.y1, sine.y2, procedure.code)
+    figures.update(spectra_figures(sine.y1, sine.y2, code))
     figures.update({
-        "trim_code": procedure.code,
-        "trim_gain": trim_gain(procedure.code),
+        "code_used": code,
+        "trim_gain": trim_gain(code),
         "untrimmed_gain": trim_gain(TRIM_UNTRIMMED),
-        "fitted_gain": procedure.gain,
-        "coefficient_inverse": parameters["kd"] / (parameters["a1"] * parameters["kv"]),
-        "offset_code": procedure.offset,
+        "coefficient": coefficient(parameters),
+        "coefficient_code": code_for_gain(1 / coefficient(parameters)),
         "v1_peak": sine.summary["v1_peak"],
         "v2_peak": sine.summary["v2_peak"],
         "clipped1": sine.summary["clipped1"],
         "clipped2": sine.summary["clipped2"],
         "slewed1": sine.summary["slewed1"],
     })
-    return figures, parameters, blocks
+
+    # SCALED COEFFICIENTS
+    for name, target in SCALED.items():
+        scaled = dict(parameters, kv=parameters["kv"] * target / coefficient(parameters))
+        nearest = code_for_gain(1 / target)
+        result, refusal = procedure(scaled, model_folder)
+        figures[f"nearest_code_{name}"] = nearest
+        if result is None:
+            notes.append(f"model: with c = {target} the trim procedure refused ({refusal}), so "
+                         f"trim_miss_{name} is not printed")
+        else:
+            figures[f"trim_miss_{name}"] = result.code - nearest
+    return figures, parameters, blocks, notes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        figures, parameters, blocks = model_bench(*corner_environment())
-    except (BenchError, BlockError, ModelError, trim.TrimError, spectrum.SpectrumError) as problem:
+        figures, parameters, blocks, notes = model_bench(*corner_environment())
+    except (BenchError, BlockError, ModelError, spectrum.SpectrumError) as problem:
         sys.exit(f"model: {problem}")
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters.items():

@@ -5,7 +5,7 @@ module jurma_model_tb;
     localparam real PI = 3.14159265358979323846;
     localparam real HALF_PERIOD = 1e9 / 3e6 / 2.0;     // ns
 
-    int    clocks, cycles, trace;
+    int    clocks, cycles, period, trace;
     real   level, amplitude;
     string out;
     string missing = "";
@@ -30,6 +30,7 @@ module jurma_model_tb;
         if (!$value$plusargs("level=%f", level)) missing = {missing, " +level"};
         if (!$value$plusargs("amplitude=%f", amplitude)) missing = {missing, " +amplitude"};
         if (!$value$plusargs("cycles=%d", cycles)) missing = {missing, " +cycles"};
+        if (!$value$plusargs("period=%d", period)) missing = {missing, " +period"};
         if (!$value$plusargs("out=%s", out)) missing = {missing, " +out"};
         if (missing != "")
             $fatal(1, "jurma_model_tb: no value given for%s", missing);
@@ -37,6 +38,8 @@ module jurma_model_tb;
             trace = 0;
         if (clocks < 1)
             $fatal(1, "jurma_model_tb: +clocks=%0d, it must be at least 1", clocks);
+        if (period < 1)
+            $fatal(1, "jurma_model_tb: +period=%0d, it must be at least 1", period);
         file = $fopen(out, "w");
         if (file == 0)
             $fatal(1, "jurma_model_tb: cannot write %s", out);
@@ -48,7 +51,7 @@ module jurma_model_tb;
         v2_peak = 0.0;
         #1;
         for (int n = 0; n < clocks; n++) begin
-            x = level + amplitude * $sin(2.0 * PI * cycles * n / clocks);
+            x = level + amplitude * $sin(2.0 * PI * cycles * n / period);
             v1_now = v1;
             v2_now = v2;
             #(HALF_PERIOD) clock = 1'b1;

@@ -85,6 +85,16 @@ def test_ideal_parameters_give_the_ideal_bitstreams(workdir, drive):
     assert result.summary["clipped1"] == result.summary["clipped2"] == result.summary["cut1"] == 0
 
 
+def test_sine_period_may_differ_from_the_record(workdir):
+    longer = run(ideal_parameters(), 2001, amplitude=0.7, cycles=3, period=2000, workdir=workdir)
+    y1, y2 = modulate(sine(2000, amplitude=0.7, cycles=3))
+    assert np.array_equal(longer.y1[:2000], y1) and np.array_equal(longer.y2[:2000], y2)
+    other = run(ideal_parameters(), 2000, amplitude=0.7, cycles=3, period=1000, workdir=workdir)
+    assert not np.array_equal(other.y1, y1)
+    with pytest.raises(ModelError, match="period is 0"):
+        run(ideal_parameters(), 10, amplitude=0.7, cycles=3, period=0, workdir=workdir)
+
+
 def test_zero_temperature_turns_every_source_off(workdir):
     parameters = dict(ideal_parameters(), ota1_thermal_uv=22.0, ota1_flicker_uv=15.0)
     result = run(parameters, 2000, amplitude=0.7, cycles=3, workdir=workdir)
