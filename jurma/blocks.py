@@ -27,6 +27,7 @@ CS1 = 4 * UNIT
 CI1 = 8 * UNIT
 CS2V = 2 * UNIT
 CS2Y = 1 * UNIT
+CS2D = 1 * UNIT
 TAIL_RATIO = 5          # jurma_ota: XMPT is 50 units against XMPD's 10
 # OTA1's output in PHI2 also carries its CMFB capacitor, CMP1, stage 2's idle plates and the
 # chopper's output switches, about 0.1 pF a side (estimate from the netlists).
@@ -161,6 +162,7 @@ def parameters(fit, ota, comparators, sampled_uv, temperature_c, seed):
         "cs1": CS1,
         "cs2v": CS2V,
         "cs2y": CS2Y,
+        "cs2d": CS2D,
         "ci1": CI1,
         "partition_c": series(gate, CS1 + CI1),
         "ota1_thermal_uv": sampled_uv,

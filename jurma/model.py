@@ -22,7 +22,7 @@ PARAMETER_NAMES = (
     "kv", "ky", "kd", "leak2", "offset2",
     "cmp1_offset", "cmp2_offset", "swing1", "swing2",
     "ugb1", "beta1", "slew1", "settle_time", "chop",
-    "temperature_k", "cs1", "cs2v", "cs2y", "ci1", "partition_c",
+    "temperature_k", "cs1", "cs2v", "cs2y", "cs2d", "ci1", "partition_c",
     "ota1_thermal_uv", "ota1_flicker_uv", "seed",
 )
 INTEGER_PARAMETERS = ("chop", "seed")
@@ -51,8 +51,8 @@ def ideal_parameters():
         "kv": 0.5, "ky": 0.25, "kd": 0.25, "leak2": 0.0, "offset2": 0.0,
         "cmp1_offset": 0.0, "cmp2_offset": 0.0, "swing1": 2.0, "swing2": 2.0,
         "ugb1": 1e9, "beta1": 0.64, "slew1": 1e9, "settle_time": 150e-9, "chop": 1,
-        "temperature_k": 0.0, "cs1": 800e-15, "cs2v": 400e-15, "cs2y": 200e-15, "ci1": 1.6e-12,
-        "partition_c": 0.3e-12, "ota1_thermal_uv": 0.0, "ota1_flicker_uv": 0.0, "seed": 1,
+        "temperature_k": 0.0, "cs1": 800e-15, "cs2v": 400e-15, "cs2y": 200e-15, "cs2d": 200e-15,
+        "ci1": 1.6e-12, "partition_c": 0.3e-12, "ota1_thermal_uv": 0.0, "ota1_flicker_uv": 0.0, "seed": 1,
     }
 
 

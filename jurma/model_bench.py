@@ -19,8 +19,9 @@ from jurma.stage_fit import FULL_SCALE, code_for_gain
 SCALED = {"low": 0.96, "high": 1.04}
 
 # FINE SWEEP
-# g from 0.85 to 1.15 in steps of 1e-4, a sixty-fifth of a trim step, for the least in-band noise
-SWEEP = np.arange(0.85, 1.15 + 5e-5, 1e-4)
+# g from 0.5 to 2 in steps of 1e-4, a sixty-fifth of a trim step, for the least in-band noise, wide
+# enough to hold the least of a stage 2 whose c lies far outside the trim range
+SWEEP = np.arange(0.5, 2.0 + 5e-5, 1e-4)
 
 
 class BenchError(RuntimeError):

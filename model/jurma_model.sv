@@ -26,7 +26,7 @@ module jurma_model (
     real kv, ky, kd, leak2, offset2;
     real cmp1_offset, cmp2_offset, swing1, swing2;
     real ugb1, beta1, slew1, settle_time;
-    real temperature_k, cs1, cs2v, cs2y, ci1, partition_c;
+    real temperature_k, cs1, cs2v, cs2y, cs2d, ci1, partition_c;
     real ota1_thermal_uv, ota1_flicker_uv;
     int  chop, seed;
 
@@ -37,14 +37,14 @@ module jurma_model (
     int cut1 = 0;
 
     // NOISE STATE
-    real sigma_input, sigma_partition, sigma_v, sigma_y, flicker_scale;
+    real sigma_input, sigma_partition, sigma_v, sigma_y, sigma_d, flicker_scale;
     real tau, linear_range;                     // s, V a side
     real pole [0:SECTIONS-1];                   // flicker sections' coefficients
     real drive [0:SECTIONS-1];
     real section [0:SECTIONS-1];
     real chop_state = 1.0;
     real flicker = 0.0;                         // FS at the input, before chopping
-    integer seed_input, seed_partition, seed_v, seed_y, seed_flicker;
+    integer seed_input, seed_partition, seed_v, seed_y, seed_d, seed_flicker;
 
     // unit Gaussian from a source's own seed
     `define GAUSSIAN(source_seed) ($dist_normal(source_seed, 0, DEVIATION) * UNIT)
@@ -106,6 +106,7 @@ module jurma_model (
         read_real("cs1", cs1);
         read_real("cs2v", cs2v);
         read_real("cs2y", cs2y);
+        read_real("cs2d", cs2d);
         read_real("ci1", ci1);
         read_real("partition_c", partition_c);
         read_real("ota1_thermal_uv", ota1_thermal_uv);
@@ -121,7 +122,7 @@ module jurma_model (
             $fatal(1, "jurma_model: the swings must be positive (+swing1=%g, +swing2=%g)", swing1, swing2);
         if (!(ugb1 > 0.0 && beta1 > 0.0 && slew1 > 0.0 && settle_time > 0.0))
             $fatal(1, "jurma_model: +ugb1, +beta1, +slew1 and +settle_time must be positive");
-        if (!(cs1 > 0.0 && cs2v > 0.0 && cs2y > 0.0 && ci1 > 0.0 && partition_c >= 0.0))
+        if (!(cs1 > 0.0 && cs2v > 0.0 && cs2y > 0.0 && cs2d > 0.0 && ci1 > 0.0 && partition_c >= 0.0))
             $fatal(1, "jurma_model: the capacitors must be positive, +partition_c at least zero");
         if (!(temperature_k >= 0.0 && ota1_thermal_uv >= 0.0 && ota1_flicker_uv >= 0.0))
             $fatal(1, "jurma_model: +temperature_k and the noise figures must be at least zero");
@@ -139,16 +140,19 @@ module jurma_model (
             sigma_partition = chop ? $sqrt(2.0 * BOLTZMANN * temperature_k * partition_c) / ci1 / FS_VOLTS : 0.0;
             sigma_v = $sqrt(4.0 * BOLTZMANN * temperature_k / cs2v) / FS_VOLTS;
             sigma_y = $sqrt(4.0 * BOLTZMANN * temperature_k / cs2y) / FS_VOLTS;
+            sigma_d = $sqrt(4.0 * BOLTZMANN * temperature_k / cs2d) / FS_VOLTS;
         end else begin
             sigma_input = 0.0;
             sigma_partition = 0.0;
             sigma_v = 0.0;
             sigma_y = 0.0;
+            sigma_d = 0.0;
         end
         seed_input = source_seed(seed, 1);
         seed_partition = source_seed(seed, 2);
         seed_v = source_seed(seed, 3);
         seed_y = source_seed(seed, 4);
+        seed_d = source_seed(seed, 6);
         seed_flicker = source_seed(seed, 5);
 
         // FLICKER SECTIONS
@@ -169,7 +173,7 @@ module jurma_model (
     end
 
     always @(posedge clock) begin : CLOCK
-        real bit1, bit2, n_in, n_part, n_v, n_y;
+        real bit1, bit2, n_in, n_part, n_v, n_y, n_d;
         real next1, next2, step, volts, slewing, error, error0;
 
         // COMPARATORS
@@ -192,6 +196,7 @@ module jurma_model (
         n_part = sigma_partition > 0.0 ? sigma_partition * `GAUSSIAN(seed_partition) : 0.0;
         n_v = sigma_v > 0.0 ? sigma_v * `GAUSSIAN(seed_v) : 0.0;
         n_y = sigma_y > 0.0 ? sigma_y * `GAUSSIAN(seed_y) : 0.0;
+        n_d = sigma_d > 0.0 ? sigma_d * `GAUSSIAN(seed_d) : 0.0;
 
         // STAGE 1
         next1 = (1.0 - leak1) * v1 + a1 * (x + n_in - bit1) + alternating1 * chop_state + offset1 + n_part;
@@ -219,7 +224,7 @@ module jurma_model (
         // Stage 2's settling stays in its fitted weights, because its error reaches the output
         // shaped twice. The three charges are summed first, as on the summing node, which keeps the
         // ideal weights bit-exact against jurma.ideal.
-        next2 = (1.0 - leak2) * v2 + (kv * (v1 + n_v) - ky * (bit1 + n_y) - kd * bit2) + offset2;
+        next2 = (1.0 - leak2) * v2 + (kv * (v1 + n_v) - ky * (bit1 + n_y) - kd * (bit2 + n_d)) + offset2;
 
         // CLIPPING
         if (next1 > swing1 || next1 < -swing1) begin

@@ -169,7 +169,7 @@ def stage2_residual(result, parameters):
 def noisy(**changes):
     """Room temperature with every source off but the ones changed."""
     quiet = dict(ideal_parameters(), temperature_k=ROOM, slew1=1e12, cs1=HUGE, cs2v=HUGE, cs2y=HUGE,
-                 partition_c=0.0)
+                 cs2d=HUGE, partition_c=0.0)
     return dict(quiet, **changes)
 
 
@@ -179,6 +179,7 @@ OTA1_THERMAL = 0.5 ** 2 * (22e-6 * 8 / FS_VOLTS) ** 2
 PARTITION = 2 * BOLTZMANN * ROOM * 0.3e-12 / 1.6e-12 ** 2 / FS_VOLTS ** 2
 KTC_CS2V = 0.5 ** 2 * 4 * BOLTZMANN * ROOM / 400e-15 / FS_VOLTS ** 2
 KTC_CS2Y = 0.25 ** 2 * 4 * BOLTZMANN * ROOM / 200e-15 / FS_VOLTS ** 2
+KTC_CS2D = 0.25 ** 2 * 4 * BOLTZMANN * ROOM / 100e-15 / FS_VOLTS ** 2
 
 
 @pytest.mark.parametrize("changes, stage, variance", [
@@ -187,10 +188,11 @@ KTC_CS2Y = 0.25 ** 2 * 4 * BOLTZMANN * ROOM / 200e-15 / FS_VOLTS ** 2
     (dict(partition_c=0.3e-12), 1, PARTITION),
     (dict(cs2v=400e-15), 2, KTC_CS2V),
     (dict(cs2y=200e-15), 2, KTC_CS2Y),
+    (dict(cs2d=100e-15), 2, KTC_CS2D),
     # independent sources add their variances
     (dict(cs1=800e-15, ota1_thermal_uv=22.0, partition_c=0.3e-12), 1, KTC_CS1 + OTA1_THERMAL + PARTITION),
-    (dict(cs2v=400e-15, cs2y=200e-15), 2, KTC_CS2V + KTC_CS2Y),
-], ids=["ktc_cs1", "ota1_thermal", "partition", "ktc_cs2v", "ktc_cs2y", "stage1_all", "stage2_all"])
+    (dict(cs2v=400e-15, cs2y=200e-15, cs2d=100e-15), 2, KTC_CS2V + KTC_CS2Y + KTC_CS2D),
+], ids=["ktc_cs1", "ota1_thermal", "partition", "ktc_cs2v", "ktc_cs2y", "ktc_cs2d", "stage1_all", "stage2_all"])
 def test_noise_variance(workdir, changes, stage, variance):
     parameters = noisy(**changes)
     result = run(parameters, NOISE_CLOCKS, workdir=workdir, trace=True)
