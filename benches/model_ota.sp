@@ -95,7 +95,9 @@ E h 0 f 0 1e4
 .ends servo
 
 Eicm eicm 0 value={v(vcmi) - (v(gatep) + v(gaten)) / 2}
-Edm edm 0 value={v(outn) - v(outp)}
+* Vswing sets the differential output that the servo holds, zero but in the swing sweep
+Vswing swing 0 dc 0
+Edm edm 0 value={v(outn) - v(outp) + v(swing)}
 Ecm ecm 0 value={(v(outp) + v(outn)) / 2 - v(vcm) + v(xota1.vbn) - v(cmc)}
 XHI eicm hicm servo
 XHD edm hdm servo
@@ -227,9 +229,40 @@ else
   let total = {$band}.inoise_total
   let floor = {$spot}.inoise_spectrum
   let thermal = floor * sqrt(23.4k - 46)
+  set total_text = "$&total"
+  set floor_text = "$&floor"
 
-  if $loop_text < 0.5 | total <= 0 | floor <= 0
-    echo "model_ota: a loop or noise measure failed, no figures printed"
+  * SWING
+  * The servo holds the differential output at each step of Vswing, and OTA1's incremental gain is
+  * the step over the change of its input. The swing ends where that gain has fallen 20 dB below
+  * its value at zero, on the nearer side.
+  dc vswing -1.2 1.2 0.01
+  let input = v(gatep) - v(gaten)
+  let slope = abs(deriv(input))
+  let incremental_db = -db(slope)
+  let centre_db = -1e3
+  meas dc centre_db find incremental_db at=0
+  let edge_db = centre_db - 20
+  let upper = 10
+  let lower = -10
+  meas dc upper when incremental_db=$&edge_db fall=last
+  meas dc lower when incremental_db=$&edge_db rise=1
+  let swing_diff = upper
+  if -lower < upper
+    let swing_diff = -lower
+  end
+  set swing_text = "$&swing_diff"
+  set centre_text = "$&centre_db"
+  let swing_ok = 1
+  if centre_db < -999 | upper > 9 | lower < -9 | upper < 0 | lower > 0
+    let swing_ok = 0
+  end
+
+  let total = $total_text
+  let floor = $floor_text
+  let thermal = floor * sqrt(23.4k - 46)
+  if $loop_text < 0.5 | swing_ok < 0.5 | total <= 0 | floor <= 0
+    echo "model_ota: a loop, noise or swing measure failed, no figures printed"
   else
     let inband_noise_uv = total * 1e6
     let flicker_uv = 0
@@ -250,6 +283,8 @@ else
     echo "out_high = $high_text"
     echo "out_low = $low_text"
     echo "pair_cgg_ff = $cgg_text"
+    echo "swing_diff = $swing_text"
+    echo "centre_gain_db = $centre_text"
     echo "PLATE NOISE"
     setplot $plates
     print all

@@ -40,7 +40,7 @@ PLATE_LINE = re.compile(r"^\s*onoise_total\.m\.(xota1|xch1)\.[a-z0-9_]+\.[a-z0-9
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 OTA_FIGURES = ("gain1_db", "ugb1_mhz", "beta1", "pm1_deg", "inband_noise_uv", "flicker_uv", "floor_nv",
-               "iref_ua", "out_high", "out_low", "pair_cgg_ff")
+               "iref_ua", "out_high", "out_low", "pair_cgg_ff", "swing_diff", "centre_gain_db")
 COMPARATOR_FIGURES = ("cmp1_offset_mv", "cmp2_offset_mv")
 
 
@@ -134,10 +134,10 @@ def parameters(fit, ota, comparators, sampled_uv, temperature_c, seed):
     """Model parameters from the block figures, and the figures they came from."""
     gate = 1e-15 * ota["pair_cgg_ff"]
     load = series(CI1, CS1 + gate) + OUTPUT_LOAD
-    vcm = 0.9
-    swing = 2 * min(ota["out_high"] - vcm, vcm - ota["out_low"]) / FULL_SCALE
+    # OTA1 clips where its incremental gain has fallen 20 dB (model_ota's swing sweep)
+    swing = ota["swing_diff"] / FULL_SCALE
     if swing <= 0:
-        raise BlockError(f"OTA1's output range {ota['out_low']:.3f} to {ota['out_high']:.3f} V leaves no swing")
+        raise BlockError(f"OTA1's differential swing is {ota['swing_diff']:.3f} V")
     return {
         "a1": fit["a1"],
         "leak1": fit["leak1"],

@@ -5,7 +5,7 @@ from jurma.blocks import BlockError, figures, parameters, plate_noise, prepare
 
 OTA = {"gain1_db": 68.7, "ugb1_mhz": 42.8, "beta1": 0.515, "pm1_deg": 84.1, "inband_noise_uv": 15.9,
        "flicker_uv": 15.3, "floor_nv": 29.0, "iref_ua": 10.0, "out_high": 1.3, "out_low": 0.45,
-       "pair_cgg_ff": 260.0}
+       "pair_cgg_ff": 260.0, "swing_diff": 0.8, "centre_gain_db": 68.7}
 COMPARATORS = {"cmp1_offset_mv": -8.0, "cmp2_offset_mv": 4.0}
 FIT = {"a1": 0.499, "leak1": 2e-4, "alternating1": 3e-5, "offset1": 0.26447, "stage2_kv": 0.5,
        "stage2_ky": 0.25, "stage2_kd": 0.2475, "leak2": 6e-4, "offset2": -3e-5}
@@ -41,7 +41,6 @@ def test_parameters_map_the_block_figures():
     assert result["offset1"] == pytest.approx(0.26447 - 0.499 * 0.53)
     assert result["cmp1_offset"] == pytest.approx(-0.01)
     assert result["cmp2_offset"] == pytest.approx(0.005)
-    # 2 x min(0.4, 0.45) V over 0.8 V
     assert result["swing1"] == pytest.approx(1.0)
     assert result["temperature_k"] == pytest.approx(358.15)
     gate = 260e-15
@@ -52,13 +51,10 @@ def test_parameters_map_the_block_figures():
     assert result["ota1_thermal_uv"] == 19.3 and result["seed"] == 3
 
 
-def test_swing_takes_the_nearer_end_either_way():
-    low_side = parameters(FIT, dict(OTA, out_high=1.35, out_low=0.6), COMPARATORS, 19.3, 27.0, 1)
-    high_side = parameters(FIT, dict(OTA, out_high=1.2, out_low=0.45), COMPARATORS, 19.3, 27.0, 1)
-    assert low_side["swing1"] == pytest.approx(0.75)
-    assert high_side["swing1"] == pytest.approx(0.75)
-    with pytest.raises(BlockError, match="no swing"):
-        parameters(FIT, dict(OTA, out_high=0.8, out_low=0.95), COMPARATORS, 19.3, 27.0, 1)
+def test_swing_is_the_sweep_s_differential_limit():
+    assert parameters(FIT, dict(OTA, swing_diff=0.6), COMPARATORS, 19.3, 27.0, 1)["swing1"] == pytest.approx(0.75)
+    with pytest.raises(BlockError, match="swing is -0.100 V"):
+        parameters(FIT, dict(OTA, swing_diff=-0.1), COMPARATORS, 19.3, 27.0, 1)
 
 
 def test_prepare_sets_parameters_and_includes(tmp_path):
