@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := jurma_ota jurma_sc1 jurma_chop
 
-.PHONY: all gmid layout extract layout-png stage2-drive mod plots test pytest signoff step switches noise numerics sweep clean
+.PHONY: all gmid layout extract layout-png stage2-drive mod model plots test pytest signoff step switches noise numerics sweep clean
 
-all: mod
+all: mod model
 
 # GM/ID TABLES
 gmid: build/gmid/tt/nfet_01v8_l1.csv
@@ -51,6 +51,10 @@ stage2-drive:
 # the whole modulator at tt for the three input levels
 mod: gmid extract
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt --at incm=0.9 --samples 0
+
+# the block runs, the real-number model, the trim procedure and the spectra at tt
+model: gmid extract
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 
 # PLOTS
 # generated from the main job's +0.5 FS run and committed with their generator

@@ -361,3 +361,26 @@ Failures met while building the first cut, each with its cause and fix.
   `make noise` failed with "RHS ... msky130_fd_pr__nfet_01v8 invalid": the bench read the noise of
   XIAP to XIBN under the standard nfet's model name. The bench now reads them as lvt devices, and
   the run was made again.
+
+## Model and trim procedure
+
+- **Tian's probe read the noise source's drive.** The model's OTA deck started from `ota_noise`,
+  whose Vnoise source carries an AC magnitude of 1 V in every analysis. In the loop-gain runs it
+  drove the summing node as well, and the feedback factor read -8.7 dB against `ota_ac`'s -5.7 dB
+  and the unity-gain frequency 106 MHz against 42.9 MHz. Vnoise is now driven in the noise runs
+  only, and the deck reads 68.66 dB and 42.8 MHz at tt, as `ota_ac` does.
+- **A hard clip at the cascodes' saturation edge.** The first model clipped V1 where OTA1's output
+  cascodes leave saturation (the source node less XMP3's Vdsat, the folding node plus XMN3's Vdsat).
+  At ff_hot that left ±0.78 FS, against the 0.85 FS that V1 reaches at -3 dBFS, and SNDR read 49.8
+  dB with 1186 clipped clocks. OTA1's gain falls gradually past that edge, so the model now clips
+  where the incremental gain has fallen 20 dB, from a DC sweep of the held output (±0.88 FS at
+  ff_hot), and ff_hot reads 74.6 dB. The choice of 20 dB is the model's, and the gain lost before
+  that point is not modelled.
+- **The fine sweep of g ended at 0.85.** On the planted Cs2v fault (1/c = 0.67) the least in-band
+  noise lay beyond the sweep, the bench stopped with an error, and signoff counts a crash as no
+  catch. The sweep now runs from 0.5 to 2.
+- **The trim fit windowed the cancelled output.** The first fit took a window over the 2^15 - 1
+  samples of the combiner's output, where the fs/2 idle tone falls between bins and leaks into the
+  band, so the zero-input pair was refused by the wrong rule. y1 and y2 are now windowed over the
+  whole capture and the delay and difference applied to their spectra, where both idle tones land
+  on exact bins.
