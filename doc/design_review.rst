@@ -22,16 +22,22 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - The second capture is taken at the measured offset plus 1/256 FS, which puts the idle tone near
        5.9 kHz. The fit refuses when in-band power changes by less than a factor of 2 across the codes,
        or when a capture is short, saturated or missing.
-     - Not built yet: the trim procedure and its unit tests (c = 0.93, 1.00, 1.07 and a zero-input
-       refusal) come with the model. Listed in signoff/pending.
+     - ``jurma/trim.py`` and its unit tests: captures of the ideal stage equations with c = 0.93, 1.00
+       and 1.07 give the code nearest 1/c within one step, and an exact zero-input pair, a missing,
+       short, garbled, saturated or unequal capture are each refused. The ``model`` bench runs the
+       same procedure on the model's captures at every corner, crossing and mismatch sample (row
+       ``model_trim_code``, 1 to 30), and again with stage 2's weight on V1 scaled so that c reads
+       0.96 and 1.04 (rows ``model_trim_low`` and ``model_trim_high``, within one step). Scaling Ci2,
+       as first written, leaves c = a1 Cs2v / Cs2d unchanged, so the weight on V1 is scaled instead.
    * - R2
      - With a2 = 0.5, V2 spans 0.50 to 1.30 V a side, the whole OTA swing at ss, -40 C, 1.7 V. A
        minimum comparator pair (sigma 22 to 31 mV) then clips stage 2 and SNDR drops to 65 to 72 dB.
      - blocks sndr at ss_cold
      - a2 = 0.25 (Ci2 = 800 fF), comparator pairs with W L of at least 0.6 um2, offsets and swing in
        the headroom budget.
-     - ``mod_dc`` prints the peaks of V1 and V2 on each side at every corner. The model's mismatch
-       samples with comparator offsets and swing limits come with the model.
+     - ``mod_dc`` prints the peaks of V1 and V2 on each side at every corner. The ``model`` bench
+       takes both comparators' offsets and OTA1's swing from block runs at every corner, crossing and
+       mismatch sample, and prints the model's V1 and V2 peaks and clipped clocks beside its SNDR.
    * - R3
      - With the clocks stopped, the CMFB control node and the summing nodes have no DC path, so an AC
        operating point is set by gmin and the output common mode runs to a rail.
@@ -71,9 +77,11 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - Sinks about 4 um long, sources of at least 2 um, the input pair about 1 um. The model takes
        the OTA's noise from ``.noise``.
      - The recorded run ``make noise`` (``ota_noise``), a ``.noise`` estimate of OTA1 in its
-       integration-phase hold, referred to its own input over 46 Hz to 23.4 kHz. Flicker was 14.9 uV
-       at tt and 15.3 uV at ss_hot, against 20 uV budgeted, with the four sinks the largest part.
-       The sampled thermal noise was 23.1 and 23.9 uV against 16 uV budgeted, which is still open.
+       integration-phase hold, referred to its own input over 46 Hz to 23.4 kHz. Flicker was 15.1 uV
+       at tt and 15.5 uV at ss_hot, against 20 uV budgeted, with the four sinks the largest part.
+       The sampled thermal noise was 22.0 and 23.4 uV against 16 uV budgeted. The ``model`` bench
+       takes OTA1's in-band flicker and sampled thermal noise from ``.noise`` of the extracted
+       netlist at each corner and sample, and its ``sndr`` rows hold with that noise.
    * - R8
      - At the first sizes the OTA1 offset sigma was about 3.3 mV against a 4 mV DC error limit, so about
        a quarter of parts would fail. The corner rows run without mismatch and cannot see it.
@@ -98,8 +106,8 @@ test or run that covers it. Findings whose test belongs to a later part of the w
      - cosmetic
      - g is held in 10 fractional bits by one formula, and code 16 (g = 1027/1024) is the untrimmed
        setting.
-     - The Python combiner's unit test. The logic bench and the model print the same value once they
-       exist.
+     - The Python combiner's unit test. The ``model`` bench prints the untrimmed g (1.0029, code 16)
+       beside its SNDR. The logic bench will print the same.
 
 Cases from the second review
 ----------------------------
@@ -147,7 +155,9 @@ Cases from the review of the first transistor cut
        coefficient c = a1 kv / kd, the code nearest 1/c and the fit residuals.
      - Rows ``stage2_code``, ``stage2_residual``, ``stage2_weight_ratio`` at every corner,
        ``modulator_code``, ``modulator_residual1`` and ``modulator_residual2`` at every corner at
-       -0.5 and +0.5 FS. The planted fault ``sc2_y1_swapped`` fails ``stage2_code``.
+       -0.5 and +0.5 FS. The planted fault ``sc2_y1_swapped`` fails ``stage2_code``. The model takes
+       stage 2's weights from a stage fit at its corner, so the planted fault ``sc2_cs2v_unit`` (Cs2v
+       one unit too large a side, 1/c = 0.67) fails the model's ``sndr``.
    * - L2
      - ``ota_ac`` held the summing nodes at VCMI whatever the input common mode. With VCMI at 0.2 V
        and INCM at 1.0 V the lvt pair of OTA1 left saturation at ff_hot and its operating-point
@@ -237,7 +247,9 @@ Cases from the review of the drawn first integrator
      - Rows ``stage1_leak`` (``stage1`` at reltol 1e-4, within 6e-4, every corner and crossing, and
        ``stage1_leak_mismatch`` on 5 samples), ``modulator_leak`` (``mod_dc`` at ±0.5 FS) and
        ``short_leak`` (``mod_short``), within 1e-3. ``make noise`` reruns OTA1's noise with its
-       chopper held in one state. The partition noise goes into the model.
+       chopper held in one state. The model takes leak1 from a stage fit at its corner, never from
+       a1/A, and carries the chopper's partition noise. Its ``sndr`` and ``noise_excess`` rows run at
+       every corner and crossing, ss_hot and ff_cold among them.
    * - D3
      - The stage-1 fit had no term for the chopper's alternating offset. A one-sigma part leaves about
        6e-3 FS of residual and moves a1 and c.
@@ -246,7 +258,8 @@ Cases from the review of the drawn first integrator
        its alternating term beside a1 and leak1.
      - Unit tests recover a planted alternating term with its a1 and leak. Rows ``stage1_a1`` (within
        1% of 0.5) and ``stage1_residual`` (2e-4 FS) at every corner and crossing and on 5 mismatch
-       samples. Mismatch sample 2 leaves 3.3e-6 FS with the term and 6.6e-3 FS without it.
+       samples. Mismatch sample 2 leaves 3.3e-6 FS with the term and 6.6e-3 FS without it. The
+       model carries the fitted alternating term at fs/2.
    * - D4
      - The chopper's edge and switch order were checked by nothing. CLK and CLKB swapped at the
        chopper clock's instance toggled it as P1 rose and still read 8 state changes.
