@@ -46,15 +46,15 @@ set num_threads=1
 save q1 q1b q2 q2b
 
 * SEARCH
-* Each preset's search checks the ends of +-128 mV and then halves the interval nine times, to
-* 0.5 mV (0.06 %FS).
+* One search from a low decision, which checks the ends of +-128 mV and then halves the interval
+* nine times, to 0.5 mV (0.06 %FS). comparator_offset searched from both sides and found hysteresis
+* of 0 to 0.125 mV, its own resolution, over 30 samples (CI run of d67ac3a), so the rising threshold
+* is taken as the offset.
 let half = supply / 2
 let failed = 0
 let rise1 = 0
-let fall1 = 0
 let rise2 = 0
-let fall2 = 0
-foreach preset -0.3 0.3
+foreach preset -0.3
   alter vpre dc = $preset
   let expect_preset = 0
   if $preset > 0
@@ -123,21 +123,16 @@ foreach preset -0.3 0.3
     destroy all
     let step = step + 1
   end
-  if expect_preset > 0.5
-    let fall1 = (low1 + high1) / 2
-    let fall2 = (low2 + high2) / 2
-  else
-    let rise1 = (low1 + high1) / 2
-    let rise2 = (low2 + high2) / 2
-  end
+  let rise1 = (low1 + high1) / 2
+  let rise2 = (low2 + high2) / 2
 end
 
 * FIGURES
 if failed > 0.5
   echo model_comparators: a decision was missing, undecided or outside +-128 mV, no figures printed
 else
-  let cmp1_offset_mv = 1e3 * (rise1 + fall1) / 2
-  let cmp2_offset_mv = 1e3 * (rise2 + fall2) / 2
+  let cmp1_offset_mv = 1e3 * rise1
+  let cmp2_offset_mv = 1e3 * rise2
   echo "cmp1_offset_mv = $&cmp1_offset_mv"
   echo "cmp2_offset_mv = $&cmp2_offset_mv"
 end

@@ -235,26 +235,30 @@ else
   * SWING
   * The servo holds the differential output at each step of Vswing, and OTA1's incremental gain is
   * the step over the change of its input. The swing ends where that gain has fallen 20 dB below
-  * its value at zero, on the nearer side.
-  dc vswing -1.2 1.2 0.01
+  * the loop run's gain at 10 Hz, on the nearer side. Under the sign-off's HSPICE-compatible
+  * settings every point of a DC sweep here starts with gmin stepping, about half a second each,
+  * so the sweep covers only the two ends, in 50 mV steps.
+  let edge_db = $gain_text - 20
+  set edge_text = "$&edge_db"
+  dc vswing 0.4 1.2 0.05
   let input = v(gatep) - v(gaten)
-  let slope = abs(deriv(input))
-  let incremental_db = -db(slope)
-  let centre_db = -1e3
-  meas dc centre_db find incremental_db at=0
-  let edge_db = centre_db - 20
+  let incremental_db = -db(abs(deriv(input)))
   let upper = 10
+  meas dc upper when incremental_db=$edge_text fall=1
+  set upper_text = "$&upper"
+  dc vswing -1.2 -0.4 0.05
+  let input = v(gatep) - v(gaten)
+  let incremental_db = -db(abs(deriv(input)))
   let lower = -10
-  meas dc upper when incremental_db=$&edge_db fall=last
-  meas dc lower when incremental_db=$&edge_db rise=1
+  meas dc lower when incremental_db=$edge_text rise=last
+  let upper = $upper_text
   let swing_diff = upper
   if -lower < upper
     let swing_diff = -lower
   end
   set swing_text = "$&swing_diff"
-  set centre_text = "$&centre_db"
   let swing_ok = 1
-  if centre_db < -999 | upper > 9 | lower < -9 | upper < 0 | lower > 0
+  if upper > 9 | lower < -9
     let swing_ok = 0
   end
 
@@ -284,7 +288,6 @@ else
     echo "out_low = $low_text"
     echo "pair_cgg_ff = $cgg_text"
     echo "swing_diff = $swing_text"
-    echo "centre_gain_db = $centre_text"
     echo "PLATE NOISE"
     setplot $plates
     print all

@@ -40,7 +40,7 @@ PLATE_LINE = re.compile(r"^\s*onoise_total\.m\.(xota1|xch1)\.[a-z0-9_]+\.[a-z0-9
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 OTA_FIGURES = ("gain1_db", "ugb1_mhz", "beta1", "pm1_deg", "inband_noise_uv", "flicker_uv", "floor_nv",
-               "iref_ua", "out_high", "out_low", "pair_cgg_ff", "swing_diff", "centre_gain_db")
+               "iref_ua", "out_high", "out_low", "pair_cgg_ff", "swing_diff")
 COMPARATOR_FIGURES = ("cmp1_offset_mv", "cmp2_offset_mv")
 
 

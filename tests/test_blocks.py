@@ -5,7 +5,7 @@ from jurma.blocks import BlockError, figures, parameters, plate_noise, prepare
 
 OTA = {"gain1_db": 68.7, "ugb1_mhz": 42.8, "beta1": 0.515, "pm1_deg": 84.1, "inband_noise_uv": 15.9,
        "flicker_uv": 15.3, "floor_nv": 29.0, "iref_ua": 10.0, "out_high": 1.3, "out_low": 0.45,
-       "pair_cgg_ff": 260.0, "swing_diff": 0.8, "centre_gain_db": 68.7}
+       "pair_cgg_ff": 260.0, "swing_diff": 0.8}
 COMPARATORS = {"cmp1_offset_mv": -8.0, "cmp2_offset_mv": 4.0}
 FIT = {"a1": 0.499, "leak1": 2e-4, "alternating1": 3e-5, "offset1": 0.26447, "stage2_kv": 0.5,
        "stage2_ky": 0.25, "stage2_kd": 0.2475, "leak2": 6e-4, "offset2": -3e-5}
