@@ -5,7 +5,9 @@
 
 watch reads /proc every 3 s and keeps, for each ngspice process, the largest user plus system
 time seen, so a run shorter than 3 s may show as 0. table groups the processes by the run folder
-that signoff gave them (build/signoff/CONFIG/spec/BENCH/... or .../faults/NAME/...).
+that signoff gave them (build/signoff/CONFIG/spec/BENCH/... or .../faults/NAME/...). A command
+bench runs its own decks from its run folder, so a deck named without a folder is recorded with the
+process's working folder, and each of its decks is listed under the bench.
 """
 
 import collections
@@ -33,7 +35,13 @@ def watch(path):
             except OSError:
                 continue            # the process ended between listing and reading
             cpu = (int(fields[11]) + int(fields[12])) / tick
-            key = pid + "|" + b" ".join(command[1:]).decode(errors="replace")
+            arguments = [part.decode(errors="replace") for part in command[1:] if part]
+            if arguments and arguments[-1].endswith(".sp") and "/" not in arguments[-1]:
+                try:
+                    arguments[-1] = os.path.join(os.readlink(f"/proc/{pid}/cwd"), arguments[-1])
+                except OSError:
+                    continue
+            key = pid + "|" + " ".join(arguments)
             seen[key] = max(seen.get(key, 0.0), cpu)
         with open(path + ".part", "w") as out:
             json.dump(seen, out)
@@ -46,10 +54,12 @@ def group(seen):
     by = collections.defaultdict(lambda: [0, 0.0, 0.0])
     for key, cpu in seen.items():
         command = key.split("|", 1)[1]
-        found = re.search(r"build/signoff/([^/]+)/(spec|faults?)/(.*?)/run\.sp", command)
+        found = re.search(r"build/signoff/([^/]+)/(spec|faults?)/(.*?)/([^/\s]+)\.sp", command)
         if found:
-            configuration, kind, rest = found.groups()
+            configuration, kind, rest, deck = found.groups()
             bench = rest.split("/")[-2] if kind == "spec" else "fault " + rest.split("/")[0]
+            if deck != "run":
+                bench += f" ({deck})"
         else:
             configuration, bench = "other", re.sub(r"\s+", " ", command)[:60]
         entry = by[(configuration, bench)]
