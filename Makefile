@@ -70,10 +70,11 @@ pytest:
 
 # Every configuration is run, and the target fails if any of them did. The configurations run at
 # the same time, and each one's output is printed whole when all have ended. They share the
-# machine's cores, 5 in 8 to jurma and the rest to crossed, about as their CPU times stand (300 and
-# 140 CPU-minutes in the CI run of 6ed1ffc), so that one run goes on each core: 16 runs at once on
-# 8 cores cost each run a fifth more CPU than 8 at once, and 6 and 3 in 8 stretched every run by
-# sharing 8 cores among 9 (doc/runs/ci_budget.md). first_integrator's few short runs take one more.
+# machine's cores, 5 in 8 to jurma and the rest to crossed, about as their CPU times stand (387
+# and 167 CPU-minutes of ngspice in the CI run of 08271ed), so that one run goes on each core: 16
+# runs at once on 8 cores cost each run a fifth more CPU than 8 at once, and 6 and 3 in 8 stretched
+# every run by sharing 8 cores among 9 (doc/runs/ci_budget.md). first_integrator's few short runs
+# take one more.
 SIGNOFF_ORDER := signoff/jurma.toml $(filter-out signoff/jurma.toml,$(CONFIGS))
 CORES ?= $(shell nproc)
 JURMA_JOBS := $(shell echo $$(( ($(CORES) * 5 + 4) / 8 )))

@@ -231,7 +231,8 @@ Cases from the review of the drawn first integrator
        three recorded attempts (doc/runs/ci_budget.md: runs moved to the sweep, time-step options
        and Gear, a shorter ``stage1`` and the cores shared between the configurations) the best run
        took 65.1 minutes (6ed1ffc) and the last 74.4 (d67ac3a), against the 35 aimed at, so this
-       finding stays open (doc/runs/ci_cpu.md). No time-step option
+       finding stays open. With the model the run of 08271ed took 87.7 minutes and 577
+       CPU-minutes against the 45 aimed at (doc/runs/ci_cpu.md). No time-step option
        keeps c within 1e-3 of the reference (``make numerics``, doc/runs/numerics.md). ``make
        sweep`` (doc/runs/sweep.md) holds the runs that left CI.
    * - D2

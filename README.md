@@ -34,8 +34,8 @@ capacitance-extracted netlists of the three drawn cells with the other blocks as
 (junction areas and estimated wire loads). Each was taken from the clean-clone `.ci/run` of
 commit d67ac3a, which ran `signoff run` on `signoff/jurma.toml` (the locked corners tt, ss_cold
 and ff_hot) and `signoff/crossed.toml` (ss_hot, ff_cold and six crossings). The runs of 6ed1ffc and
-1c6c22a gave the same figures to the last digit. Nothing is from the
-model yet.
+1c6c22a gave the same figures to the last digit. The SNDR and noise rows are from the model, in the
+section after the next.
 
 | Figure | tt | Worst over the corners | Limit | Bench |
 |---|---|---|---|---|
@@ -106,6 +106,75 @@ because the standard 2/0.15 ones measured 7.7 kOhm at the 0.77 V that the larges
 summing nodes to at ss_cold. The leak grows with their width (8.7e-5 at 2 um, 2.1e-4 at 4 um and
 1.55e-3 at 16 um, tt), so the leak row sets their size.
 
+## Resolution from the model
+
+The SNDR and in-band noise rows come from the real-number model `model/jurma_model.sv`, which
+updates both stages once a clock with the stage equations that the transistor fits measure. The
+`model` bench takes every parameter from block runs at the same corner or mismatch sample, through
+the same extracted netlists as the other benches:
+
+| Block run | Deck | What the model takes from it |
+|---|---|---|
+| whole modulator, 48 clocks at 0.53 FS | `benches/model_stages.sp` | both stage fits: a1, leak1, the chopper's alternating term, stage 1's offset, stage 2's weights on V1, y1 and y2, its leak and offset |
+| OTA1 in its integration-phase hold, chopper held in one state | `benches/model_ota.sp` | unity-gain frequency and feedback factor (Tian's method), swing (where the incremental gain has fallen 20 dB), reference current (the slew current is 2.5 times it a side), the input pair's gate capacitance (partition noise), in-band flicker and sampled thermal noise of OTA1 and its chopper (`.noise`, an estimate) |
+| CMP1 and CMP2 | `benches/model_comparators.sp` | input offsets |
+
+kT/C of Cs1, Cs2v, Cs2y and Cs2d is taken at the corner's temperature from the netlists' unit
+counts, and the chopper's partition noise is kT C_s a side at each swap, C_s being the pair's gate
+capacitance in series with Cs1 and Ci1. Every noise source is a seeded Gaussian sequence. The
+chopper moves OTA1's flicker to fs/2, and no residual in band is assumed. Stage 2's settling stays
+in its fitted weights, and its swing is taken as OTA1's. Each block deck draws its own mismatch from
+the sample's seed, so one model sample combines three independent draws of the devices.
+
+The bench then runs the trim procedure (`jurma/trim.py`) on two 2^15-clock captures of the model,
+one shorted and one with the input set so that stage 1 sees 1/256 FS, and a 2^16-clock -3 dBFS sine
+at 1968 Hz (bin 43). The spectrum uses a periodic Blackman-Harris window, whose leakage from a sine
+on an exact bin ends 3 bins from it, and the in-band noise runs from 46 Hz to 23.44 kHz less the
+signal's and the DC's bins. The noise over the floor is the in-band noise at the chosen code over
+the least found in a sweep of g in steps of 1e-4.
+
+Every figure below is from the model, with its parameters from the extracted first integrator and
+the schematic blocks, in the clean-clone CI run of 08271ed.
+
+| Corner | SNDR after trim | SNDR at code 16 | Code chosen | Noise over the floor | In-band noise |
+|---|---|---|---|---|---|
+| tt | 74.96 dB | 74.96 dB | 16 | 0.04 dB | 71.6 uV |
+| ss_cold | 75.80 dB | 75.80 dB | 16 | 0.001 dB | 65.0 uV |
+| ff_hot | 75.37 dB | 75.37 dB | 16 | 0.000 dB | 68.2 uV |
+| ss_hot | 75.17 dB | 75.17 dB | 16 | 0.000 dB | 69.9 uV |
+| ff_cold | 76.14 dB | 76.14 dB | 16 | 0.02 dB | 62.4 uV |
+| ss_cold_rclow | 75.26 dB | 75.26 dB | 16 | 0.02 dB | 69.1 uV |
+| ff_hot_lowv | 75.23 dB | 75.23 dB | 16 | 0.004 dB | 69.3 uV |
+| sf_cold | 74.69 dB | 74.69 dB | 16 | 0.03 dB | 73.8 uV |
+| sf_hot | 76.08 dB | 76.08 dB | 16 | 0.02 dB | 62.9 uV |
+| fs_cold | 75.23 dB | 75.23 dB | 16 | 0.02 dB | 69.4 uV |
+| fs_hot | 74.08 dB | 74.08 dB | 16 | 0.05 dB | 79.1 uV |
+| tt, ten mismatch samples | 74.75 to 76.40 dB | 74.75 to 76.40 dB | 15 or 16 | 0.001 to 0.14 dB | 60.6 to 73.3 uV |
+| limit | at least 72 dB (74 stretch) | printed | 1 to 30 | at most 1 dB | |
+
+The worst corner is fs_hot, where OTA1's swing (±0.84 FS) lies under the 0.85 FS that V1 reaches at
+-3 dBFS, and 74 of the 65,537 clocks clip. The stage fits give c within 0.3% of 1 at every corner
+(code 16 for 1/c), so the procedure mostly keeps the reset code and the untrimmed SNDR is the
+trimmed one. On three mismatch samples it chose code 15, which moved the SNDR by -0.001 to +0.10
+dB. With stage 2's weight on V1 scaled so that c reads 0.96 and 1.04, the procedure returned the
+code nearest 1/c or the one below it at every corner and sample.
+
+`agreement` runs the transistor `mod_dc` at +0.5 FS and the model at the same corner through the
+same window (model and extracted first integrator, CI run of 08271ed):
+
+| Corner | Model less transistor DC code | a1, model and `mod_dc` fit | leak1, model and `mod_dc` fit | c, model and `mod_dc` fit |
+|---|---|---|---|---|
+| tt | -0.012 %FS | 0.49966, 0.49965 | +1.0e-4, +1.2e-4 | 0.99954, 0.99957 |
+| ss_cold | -0.012 %FS | 0.49954, 0.49942 | +1.1e-4, +3.4e-4 | 0.99777, 0.99768 |
+| ff_hot | +0.012 %FS | 0.49909, 0.49901 | +6.1e-4, +5.6e-4 | 0.99708, 0.99657 |
+| limit | within ±0.2 %FS | | | |
+
+The difference is 1.2e-4 FS at each corner, against the deck's own error on the transistor code of
+up to 0.011 %FS (doc/runs/numerics.md). The model's a1 is within 1.2e-4 of the transistor fit, its
+leak within 2.3e-4 and its c within 5.2e-4. The model's stage fits take 32 clocks of a 48-clock run
+and the transistor's the 255 clocks of `mod_dc`'s window, both at the whole-modulator deck's
+tolerances.
+
 ## Recorded runs
 
 These sit outside CI, and each writes its output to `doc/runs/`:
@@ -119,8 +188,7 @@ These sit outside CI, and each writes its output to `doc/runs/`:
 | `make switches` | on-resistance of each kind of switch over the levels it passes | the chopper's input switches 0.87 kOhm at 0.77 V at ss_cold (schematic devices) |
 
 The sweep's ff_hot runs name the power row as missed, because `signoff sim` judges every row of the
-bench at the corner it is given; the power limit applies at tt alone. The model, the trim procedure
-and the logic come later. `signoff/pending` lists every row, cell and fault that is not met or not built yet.
+bench at the corner it is given; the power limit applies at tt alone. The logic comes later. `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
 ## Ports of jurma_mod
 
@@ -138,14 +206,18 @@ capacitors have no reset switch, so the input common-mode range is part of the p
 
 ## Running it
 
-The main job draws the first integrator, extracts it, and runs the whole modulator at tt for the three
-input levels with no mismatch samples, printing the DC codes, the power and the stage fits:
+The main job draws the first integrator, extracts it, runs the whole modulator at tt for the three
+input levels with no mismatch samples, printing the DC codes, the power and the stage fits, and then
+runs the model bench at tt, which prints the trimmed and untrimmed SNDR, the code that the trim
+procedure chose and every parameter that the model took from its block runs:
 
-    make mod
+    make
 
-It runs the three levels side by side. On 8 cores with nothing else running it took 9.8 minutes and
-29 CPU-minutes in the clone of the CI run below (commit 8fc74f4, whose build/ already held the gm/ID
-tables and the layout, so it extracted again and simulated).
+It runs the three levels side by side. On 8 cores with nothing else running `make mod` took 9.8
+minutes and 29 CPU-minutes in the clone of the CI run below (commit 8fc74f4, whose build/ already
+held the gm/ID tables and the layout, so it extracted again and simulated). The model bench at tt
+(`signoff sim signoff/jurma.toml model --corner tt --samples 0`, the last step of `make`) took 2.6
+minutes and 2.6 CPU-minutes at ede70cc with nothing else running.
 
 The tests run the unit tests of the measurement code and `signoff run` on every configuration in
 `signoff/` (`jurma`, `crossed` and `first_integrator`, side by side, with 5, 3 and 1 of every 8
@@ -153,24 +225,28 @@ cores):
 
     make test
 
-Both need ngspice, Magic, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit in
+Both need ngspice, Magic, Icarus Verilog (`iverilog` and `vvp`, for the model), Python 3 with NumPy
+and pytest (`requirements.txt`), the SKY130 kit in
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be installed on the machine.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/jurma.toml` ends
 `SIGNOFF OPEN` until every row is met, and `.ci/run` prints `signoff/pending` after it.
 
-The last clean-clone `.ci/run` (of commit d67ac3a, on 8 cores with nothing else running and an empty
-HOME) took 74.4 minutes and 504 CPU-minutes in all, and the best of this issue's three (6ed1ffc)
-took 65.1 minutes and 446 CPU-minutes, with the same figures; the machine's speed moves by about
-13% from one run to the next. Both miss the 35 minutes that the sign-off aims at before the
-model, after three recorded attempts (doc/runs/ci_budget.md). The 16 `mod_dc` runs that the locked
-rows and the review's rows ask for (9 at the locked corners, 5 mismatch samples and the 2 worst input
-common-mode runs) cost 181 to 194 CPU-minutes, 23 to 24 minutes of 8 cores even with no core idle;
-the 16 `stage1` runs at the reference's tolerances cost 84 to 94 and the 33 `ota_ac` runs 91 to 106
-(doc/runs/ci_cpu.md). Sixteen runs sharing 8 cores cost each about a third more CPU than one run
-alone, eight about a tenth more (`scripts/core_share.sh`). On 2 cores we estimate about four hours
-(504 CPU-minutes over 2 cores), over CI's 120 minutes; this estimate was not run. No time-step
-option holds the reference runs' accuracy (`make numerics`), and Gear integration is slower, so the
-time must come from a cheaper whole-modulator run.
+The last clean-clone `.ci/run` (of commit 08271ed, on 8 cores with nothing else running and an empty
+HOME) took 87.7 minutes and 577 CPU-minutes in all. It exited 0 with 237 unit tests passed,
+`SIGNOFF OPEN` on `jurma` (57 of 66 items, the 9 open ones the logic rows on the pending list, and
+5 of 5 planted faults caught), and `SIGNOFF PASS` on `crossed` and `first_integrator`. It misses
+the 45 minutes that the sign-off aims at with the model, as the run before the model (d67ac3a, 74.4
+minutes and 504 CPU-minutes, the same transistor figures) missed the 35 minutes aimed at without it,
+after three recorded attempts (doc/runs/ci_budget.md). The 16 `mod_dc` runs that the locked rows and
+the review's rows ask for and the 3 of `agreement` cost 218 CPU-minutes, 27 minutes of 8 cores even
+with no core idle; the model's 27 runs cost 96 CPU-minutes of ngspice, the 16 `stage1` runs at the
+reference's tolerances 88 and the 33 `ota_ac` runs 94 (doc/runs/ci_cpu.md). Sixteen runs sharing 8
+cores cost each about a third more CPU than one run alone, eight about a tenth more
+(`scripts/core_share.sh`). On 2 cores we estimate about 4.8 hours (577 CPU-minutes over 2 cores),
+over CI's 120 minutes; this estimate was not run. No time-step option holds the reference runs'
+accuracy (`make numerics`), and Gear integration is slower, so the time must come from a cheaper
+whole-modulator run. One model run takes 2.6 CPU-minutes at tt but 4.1 at ff_cold, against the 3
+it was given (`model_run_budget` in `signoff/pending`).
 
 `make layout` builds the GDS of the drawn cells into `build/layout/`, and `make extract` writes
 Magic's extraction into `build/extracted/` and, with parallel fingers merged back into devices with
@@ -184,7 +260,8 @@ netlist keeps every extracted capacitor. It gave the same `ota_ac` figures withi
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the top level `jurma_mod` |
 | `benches/` | ngspice decks, one a bench |
-| `jurma/` | the combiner, the windowed DC code, the stage-equation fits, the ideal stage equations, and the sweep and numerics runs, in Python |
+| `jurma/` | the combiner, the windowed DC code, the stage-equation fits, the ideal stage equations, the trim procedure, the spectra, the model's block runs, its runner and its benches (`model`, `agreement`), and the sweep and numerics runs, in Python |
+| `model/` | the real-number SystemVerilog model of both stages and its testbench, for Icarus |
 | `layout/` | the Magic scripts that draw `jurma_ota`, `jurma_chop` and `jurma_sc1`, and the drawing helpers that the last two source (`draw.tcl`) |
 | `scripts/` | the gm/ID sweep, the finger merge of the extracted netlists, the stage-2 bench drive, the switch resistance sweep, the layout and run plots |
 | `signoff/` | the sign-off configurations (`jurma`, `first_integrator`, `crossed`), the locked limits and the pending list |

@@ -12,7 +12,7 @@ The first integrator (`jurma_ota`, which both stages use, OTA1's chopper `jurma_
 with the other blocks as schematics (junction areas and estimated wire loads). Each names the bench that made it. The tables come from
 the clean-clone `.ci/run` of commit d67ac3a (`signoff run` on `signoff/jurma.toml` and
 `signoff/crossed.toml`), whose figures are kept in `build/signoff/*/spec/values.csv` of that run.
-Nothing is from the model yet.
+The resolution figures are from the model, in the run that their section names.
 
 ## Operating conditions
 
@@ -86,6 +86,33 @@ chopper held in one state; doc/runs/ota1_offset_attempts.md). The stage-1 fit's 
 OTA1's chopped offset, reached 6.6e-3 FS on a mismatch sample with the former input switches, and
 the fit without it left that much residual.
 
+## Resolution (model)
+
+SNDR and in-band noise come from the real-number model, with its parameters taken from block runs
+of the extracted first integrator and the schematic blocks at each corner and mismatch sample (the
+`model` bench, which the README describes). The sine is -3 dBFS at 1968 Hz, the output is the
+cancelled one before decimation, and the noise over the floor compares the in-band noise at the
+procedure's code with the least over a fine sweep of g. Figures are from the clean-clone CI run of
+08271ed.
+
+| Corner | SNDR after trim | SNDR at code 16 | Code chosen | Noise over the floor |
+|---|---|---|---|---|
+| tt | 74.96 dB | 74.96 dB | 16 | 0.04 dB |
+| ss_cold | 75.80 dB | 75.80 dB | 16 | 0.001 dB |
+| ff_hot | 75.37 dB | 75.37 dB | 16 | 0.000 dB |
+| ss_hot | 75.17 dB | 75.17 dB | 16 | 0.000 dB |
+| ff_cold | 76.14 dB | 76.14 dB | 16 | 0.02 dB |
+| ss_cold_rclow | 75.26 dB | 75.26 dB | 16 | 0.02 dB |
+| ff_hot_lowv | 75.23 dB | 75.23 dB | 16 | 0.004 dB |
+| sf_cold, sf_hot | 74.69, 76.08 dB | 74.69, 76.08 dB | 16, 16 | 0.03, 0.02 dB |
+| fs_cold, fs_hot | 75.23, 74.08 dB | 75.23, 74.08 dB | 16, 16 | 0.02, 0.05 dB |
+| tt, ten mismatch samples | 74.75 to 76.40 dB | 74.75 to 76.40 dB | 15 or 16 | 0.001 to 0.14 dB |
+| limit | at least 72 dB, 74 dB stretch | printed | 1 to 30 | at most 1 dB |
+
+The model's windowed DC code at +0.5 FS lies 1.2e-4 FS from the transistors' at tt, ss_cold and
+ff_hot (`agreement`, limit ±0.2 %FS), and its a1, leak1 and c lie within 1.2e-4, 2.3e-4 and 5.2e-4 of
+the `mod_dc` fits there.
+
 ## Drawn cells
 
 | Cell | Size | Area | DRC (KLayout, Magic) | LVS | Extracted wiring |
@@ -135,4 +162,9 @@ fallen, which keeps the non-overlap at every corner whatever the spread of the d
 - Analog power at ff_hot and 1.9 V is 664 uW. The power limit applies at 1.8 V and 27 C only.
 - OTA1's sampled thermal noise with its chopper held in one state is 22.0 uV at tt and 23.4 uV at
   ss_hot against the 16 uV budgeted, 5.7 and 7.7 uV of it from the chopper's switches (`make noise`,
-  a `.noise` estimate on the schematic, with the 4/0.15 lvt input switches). The model's SNDR and the trim procedure are not measured yet.
+  a `.noise` estimate on the schematic, with the 4/0.15 lvt input switches). The model, which takes
+  the extracted netlist's figure (19.3 uV at tt), still gives at least 74.08 dB.
+- At fs_hot OTA1's swing, where its incremental gain has fallen 20 dB, is ±0.84 FS, under the 0.85
+  FS that V1 reaches at -3 dBFS, and the model clips 74 of 65,537 clocks there (74.08 dB).
+- The model assumes that the chopper leaves none of OTA1's flicker in band, takes stage 2's settling
+  from its fitted weights and its swing as OTA1's, and takes kT/C from the capacitors' unit counts.

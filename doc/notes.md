@@ -384,3 +384,9 @@ Failures met while building the first cut, each with its cause and fix.
   band, so the zero-input pair was refused by the wrong rule. y1 and y2 are now windowed over the
   whole capture and the delay and difference applied to their spectra, where both idle tones land
   on exact bins.
+- **A DC sweep under the sign-off's settings.** The swing sweep of the model's OTA deck took 100 to
+  150 s in CI against 10 s when the deck was run by hand. signoff runs ngspice with
+  `ngbehavior=hsa`, under which every point of that DC sweep started with gmin stepping (246 times
+  in one run), and a model run took about 4 CPU-minutes against its 3. The sweep now covers only
+  the ends of the output range in 50 mV steps and takes the gain at zero from the loop run, and
+  the comparators are searched from one side only.

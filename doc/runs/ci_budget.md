@@ -100,3 +100,42 @@ After the third attempt the best clean-clone CI took 65.1 minutes and 446 CPU-mi
 and the last 74.4 minutes and 504 CPU-minutes (d67ac3a, doc/runs/ci_cpu.md), against 71.3 and 527
 before. The budget stays in `signoff/pending` as `ci_budget`, with its best figure. It needs a cheaper whole-modulator
 run that still holds the reference, which none of the options above gives.
+
+## With the model
+
+With the model, its mismatch samples, its crossed corners, the agreement runs and the model's fault,
+the sign-off aims at 45 minutes on 8 cores. The clean-clone CI of 08271ed took 87.7 minutes and 577
+CPU-minutes (doc/runs/ci_cpu.md), against 74.4 and 504 for d67ac3a, whose transistor benches gave the
+same figures. The model brought:
+
+| Runs | Count | CPU-minutes of ngspice in CI |
+|---|---|---|
+| `model` at tt, ss_cold and ff_hot and 10 mismatch samples at tt | 13 | 31 |
+| `model` at the 8 corners of `crossed` | 8 | 21 |
+| `agreement` (`mod_dc` at +0.5 FS and the model's block runs) at tt, ss_cold and ff_hot | 3 | 37 |
+| the fault `sc2_cs2v_unit` (`model` at tt, ss_cold and ff_hot) | 3 | 6 |
+| total | 27 | 96 |
+
+The runs in Icarus add about 20 CPU-seconds to each of the 24 `model` runs, some 8 CPU-minutes, and
+little to `agreement`, whose model runs 308 clocks.
+
+- The first version of the model bench (CI of c9b96ee, stopped after 48 minutes once its cost was
+  seen) took about 4 CPU-minutes a run. Its OTA deck swept OTA1's held output over ±1.2 V in 10 mV
+  steps for the swing, and under the sign-off's HSPICE-compatible settings (`ngbehavior=hsa`) every
+  point of a DC sweep there starts with gmin stepping, so the deck took 100 to 150 s against 10 s
+  without those settings. The sweep now covers only the two ends in 50 mV steps (27 s), and the
+  comparator deck searches from one side only (16 s), since both sides found the same threshold
+  within 0.125 mV on all 30 samples of `comparator_offset`.
+- One model run is meant to take at most 3 CPU-minutes. At tt it took 2.6 alone on a quiet
+  machine. In CI its ngspice runs took 2.2 to 2.7 CPU-minutes at tt, ss_cold, ff_hot and the
+  mismatch samples and 2.1 to 2.7 at six of the crossed corners, and Icarus about 0.35 more, so up
+  to 3.1. At ff_cold and sf_cold it misses: 3.7 and 3.1 CPU-minutes of ngspice in CI, and 4.1 and
+  3.7 CPU-minutes in all alone on a quiet machine, the whole-modulator stage run 166 s of ff_cold's
+  against 81 s at tt. This stays open in `signoff/pending` as `model_run_budget`.
+- `jurma` took 387 CPU-minutes of ngspice on its 5 cores and `crossed` 167 on its 3, so `jurma`
+  alone needs 77 minutes and sets the wall time, while `crossed` ended after about 60.
+- On 2 cores we estimate about 4.8 hours (577 CPU-minutes over 2 cores). It was not run.
+
+The budget with the model is missed by the same margin as before it: the 16 `mod_dc` runs and the 3
+`mod_dc` runs of `agreement` cost 218 CPU-minutes, 27 minutes of 8 cores with no core idle, before
+any other bench.
