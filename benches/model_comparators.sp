@@ -52,80 +52,73 @@ save q1 q1b q2 q2b
 * is taken as the offset.
 let half = supply / 2
 let failed = 0
-let rise1 = 0
-let rise2 = 0
-foreach preset -0.3
-  alter vpre dc = $preset
-  let expect_preset = 0
-  if $preset > 0
-    let expect_preset = 1
+alter vpre dc = -0.3
+let expect_preset = 0
+let low1 = -0.128
+let high1 = 0.128
+let low2 = -0.128
+let high2 = 0.128
+let step = 0
+while step < 11
+  if step = 0
+    let level1 = low1
+    let level2 = low2
+  else
+    if step = 1
+      let level1 = high1
+      let level2 = high2
+    else
+      let level1 = (low1 + high1) / 2
+      let level2 = (low2 + high2) / 2
+    end
   end
-  let low1 = -0.128
-  let high1 = 0.128
-  let low2 = -0.128
-  let high2 = 0.128
-  let step = 0
-  while step < 11
+  alter vtrial1 dc = $&level1
+  alter vtrial2 dc = $&level2
+  tran 0.1n 530n 0 1n
+
+  foreach k 1 2
+    let q_preset = -100
+    let qb_preset = -100
+    let q_trial = -100
+    let qb_trial = -100
+    meas tran q_preset find v(q{$k}) at=340n
+    meas tran qb_preset find v(q{$k}b) at=340n
+    meas tran q_trial find v(q{$k}) at=525n
+    meas tran qb_trial find v(q{$k}b) at=525n
+    if q_preset < -50 | qb_preset < -50 | q_trial < -50 | qb_trial < -50
+      let failed = 1
+    end
+    if abs(q_preset - qb_preset) < half | abs(q_trial - qb_trial) < half
+      let failed = 1
+    end
+    let bit_preset = q_preset gt half
+    let bit = q_trial gt half
+    if bit_preset ne expect_preset
+      let failed = 1
+    end
     if step = 0
-      let level1 = low1
-      let level2 = low2
+      if bit > 0.5
+        let failed = 1
+      end
     else
       if step = 1
-        let level1 = high1
-        let level2 = high2
-      else
-        let level1 = (low1 + high1) / 2
-        let level2 = (low2 + high2) / 2
-      end
-    end
-    alter vtrial1 dc = $&level1
-    alter vtrial2 dc = $&level2
-    tran 0.1n 530n 0 1n
-
-    foreach k 1 2
-      let q_preset = -100
-      let qb_preset = -100
-      let q_trial = -100
-      let qb_trial = -100
-      meas tran q_preset find v(q{$k}) at=340n
-      meas tran qb_preset find v(q{$k}b) at=340n
-      meas tran q_trial find v(q{$k}) at=525n
-      meas tran qb_trial find v(q{$k}b) at=525n
-      if q_preset < -50 | qb_preset < -50 | q_trial < -50 | qb_trial < -50
-        let failed = 1
-      end
-      if abs(q_preset - qb_preset) < half | abs(q_trial - qb_trial) < half
-        let failed = 1
-      end
-      let bit_preset = q_preset gt half
-      let bit = q_trial gt half
-      if bit_preset ne expect_preset
-        let failed = 1
-      end
-      if step = 0
-        if bit > 0.5
+        if bit < 0.5
           let failed = 1
         end
       else
-        if step = 1
-          if bit < 0.5
-            let failed = 1
-          end
+        if bit > 0.5
+          let high{$k} = level{$k}
         else
-          if bit > 0.5
-            let high{$k} = level{$k}
-          else
-            let low{$k} = level{$k}
-          end
+          let low{$k} = level{$k}
         end
       end
     end
-    destroy all
-    let step = step + 1
   end
-  let rise1 = (low1 + high1) / 2
-  let rise2 = (low2 + high2) / 2
+  destroy all
+  let step = step + 1
 end
+let rise1 = (low1 + high1) / 2
+let rise2 = (low2 + high2) / 2
 
 * FIGURES
 if failed > 0.5

@@ -124,8 +124,9 @@ Cwkn kn 0 20f
 
 * SATURATION REPLICA
 * One finger of each output-stack device and of the input pair, on buffered copies of OTA1's own
-* node voltages, because the extracted devices are renumbered. It gives the saturation voltages that
-* end the output swing and the pair's gate capacitance, and loads nothing.
+* node voltages, because the extracted devices are renumbered. It gives the pair's gate capacitance
+* and the cascodes' saturation edges, printed beside the swing that the sweep finds, and loads
+* nothing.
 .subckt replica VDDA IBIAS INP TAIL FP SP OUTP VBNC VBPC
 EVD cvd 0 VDDA 0 1
 EIB cib 0 IBIAS 0 1
@@ -161,7 +162,6 @@ let iref_ua = 1e6 * abs(i(vib1))
 let out_high = v(xota1.sp) - abs(@m.xrep.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let out_low = v(xota1.fp) + abs(@m.xrep.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
 let pair_cgg_ff = 16e15 * abs(@m.xrep.xmp1.msky130_fd_pr__pfet_01v8_lvt[cgg])
-let vcm_op = v(vcm)
 set ocm_text = "$&ocm_err_mv"
 set icm_text = "$&icm_err_mv"
 set iref_text = "$&iref_ua"
@@ -228,7 +228,6 @@ else
   set plates = $curplot
   let total = {$band}.inoise_total
   let floor = {$spot}.inoise_spectrum
-  let thermal = floor * sqrt(23.4k - 46)
   set total_text = "$&total"
   set floor_text = "$&floor"
 

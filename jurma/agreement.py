@@ -8,7 +8,7 @@ from jurma.blocks import BlockError, run_blocks, simulate
 from jurma.combiner import TRIM_UNTRIMMED, trim_gain, triangular_window, window_start, windowed_dc
 from jurma.dc_code import measure, stage_fit
 from jurma.model import ModelError, run
-from jurma.model_bench import BenchError, corner_environment
+from jurma.model_bench import BenchError, coefficient, corner_environment
 from jurma.stage_fit import FitError
 
 LEVEL = 0.5
@@ -43,7 +43,7 @@ def agreement(header, netlist, folder, temperature, seed):
         "transistor_a1": fit["a1"],
         "model_leak1": parameters["leak1"],
         "transistor_leak1": fit["leak1"],
-        "model_c": parameters["a1"] * parameters["kv"] / parameters["kd"],
+        "model_c": coefficient(parameters),
         "transistor_c": fit["coefficient"],
     }
 

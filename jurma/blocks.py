@@ -11,7 +11,6 @@ from jurma.dc_code import stage_fit
 from jurma.stage_fit import FULL_SCALE, FitError
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("model_stages", "model_ota", "model_comparators")
 
 # STAGE FITS
 # the stage1 bench's window: 12 bias clocks, 2 more, then 32 fitted clocks at 0.53 FS
@@ -131,7 +130,7 @@ def series(first, second):
 
 
 def parameters(fit, ota, comparators, sampled_uv, temperature_c, seed):
-    """Model parameters from the block figures, and the figures they came from."""
+    """Model parameters from the block figures."""
     gate = 1e-15 * ota["pair_cgg_ff"]
     load = series(CI1, CS1 + gate) + OUTPUT_LOAD
     # OTA1 clips where its incremental gain has fallen 20 dB (model_ota's swing sweep)

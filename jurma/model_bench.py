@@ -50,9 +50,9 @@ def corner_environment(environment=os.environ):
 
 def band_terms(y1, y2):
     """Windowed spectra of y1[n-1] and of y2[n] - y2[n-1], whose sum weighted by g is the output."""
-    first = spectrum.spectrum(spectrum.checked(cancel(y1, y2, 0.0)))
-    second = spectrum.spectrum(spectrum.checked(cancel(y1, y2, 1.0) - cancel(y1, y2, 0.0)))
-    return first, second
+    held = cancel(y1, y2, 0.0)
+    return (spectrum.spectrum(spectrum.checked(held)),
+            spectrum.spectrum(spectrum.checked(cancel(y1, y2, 1.0) - held)))
 
 
 def noise_over(first, second, gains, signal_bin):
